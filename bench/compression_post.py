@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ============================================================================
+# compression_post.py  Input 1 dB compression point from stepped levels
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+from savor import read_wrdata, tone_phasor  # noqa: E402
+from savor.compression import compression_point, incident_dbm  # noqa: E402
+
+RF_HZ = 2.01e9
+LO_HZ = 2.0e9
+IF_HZ = RF_HZ - LO_HZ
+WINDOW = (30e-9, 130e-9)
+
+
+def sweep(folder, load):
+    points = []
+    for path in sorted(folder.glob(f"compression_{load}_*.txt")):
+        run = read_wrdata(path)
+        volt = tone_phasor(run["time"], run["v(port)"], RF_HZ, *WINDOW, others=(LO_HZ,))
+        amp = tone_phasor(run["time"], run["vshort#branch"], RF_HZ, *WINDOW, others=(LO_HZ,))
+        output = tone_phasor(run["time"], run["v(ifp)"] - run["v(ifn)"], IF_HZ, *WINDOW)
+        points.append((incident_dbm(volt, amp), abs(output)))
+    if len(points) < 3:
+        raise SystemExit(f"compression_post: {len(points)} levels for the {load}")
+    return points
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for load in ("short", "open"):
+        points = sweep(folder, load)
+        p1db, compressed = compression_point(points)
+        print(f"p1db_{load}_dbm = {p1db:.3f}")
+        print(f"compressed_{load} = {int(compressed)}")
+        print(f"p1db_dbm = {p1db:.3f}")
+
+
+if __name__ == "__main__":
+    main()

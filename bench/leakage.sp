@@ -1,0 +1,51 @@
+SAVOR leakage: LO at the test port, stimulus off
+* ============================================================================
+* leakage.sp  LO leakage into 50 ohm at the test port
+* ============================================================================
+
+.include $ROOT/netlist/savor_rx.spice
+
+* supply with package model
+vsupply   supply 0       dc {vdd}
+lsupply   supply supply_l 1n
+rsupply   supply_l vdd   0.5
+
+* stimulus off behind 50 ohm
+rgen      rfin 0         50
+
+* LO, 0 dBm into 50 ohm
+vlo       lo_gen 0       dc 0 sin(0 0.6325 2g)
+rlo       lo_gen lo      50
+
+* control pins, top gain code
+vlo_en    lo_en_gen 0    dc {vdd}
+rlo_en    lo_en_gen lo_en 1k
+vg10      g10_gen 0      dc 0
+rg10      g10_gen g10    1k
+vg20      g20_gen 0      dc {vdd}
+rg20      g20_gen g20    1k
+vterm     term_gen 0     dc 0
+rterm     term_gen term_en 1k
+
+* 50 ohm at the port
+rport     port 0         50
+
+* IF load
+cifp      ifp 0          1p
+cifn      ifn 0          1p
+rif       ifp ifn        10k
+
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(port)
+tran 5p 150n 0 10p
+linearize v(port)
+wrdata leakage_port.txt v(port)
+.endc
+
+.end

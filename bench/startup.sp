@@ -1,0 +1,74 @@
+SAVOR startup: supply ramps and a late LO, top gain code
+* ============================================================================
+* startup.sp  Bias and IF common-mode settling after power-up
+* ============================================================================
+
+.include $ROOT/netlist/savor_rx.spice
+
+.param ramp=1u lo_en_at=0 lo_en_edge=1u lo_amp=0.6325
+
+* supply ramp with package model
+vsupply   supply 0       pwl(0 0 {ramp} {vdd})
+lsupply   supply supply_l 1n
+rsupply   supply_l vdd   0.5
+
+* stimulus off behind 50 ohm
+rgen      rfin 0         50
+
+* LO at 0.1 GHz
+vlo       lo_gen 0       dc 0 sin(0 {lo_amp} 100meg)
+rlo       lo_gen lo      50
+
+* control pins: top code with the supply, LO enable as the case sets it
+vlo_en    lo_en_gen 0    pwl(0 0 {lo_en_at} 0 {lo_en_at + lo_en_edge} {vdd})
+rlo_en    lo_en_gen lo_en 1k
+vg10      g10 0          dc 0
+vg20      g20_gen 0      pwl(0 0 {ramp} {vdd})
+rg20      g20_gen g20    1k
+vterm     term_en 0      dc 0
+
+* electrode in air at the port
+relectrode port electrode 5
+celectrode electrode 0   100f
+
+* IF load
+cifp      ifp 0          1p
+cifn      ifn 0          1p
+rif       ifp ifn        10k
+
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* 1 us ramp with the LO running
+reset
+save v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+tran 1n 15u 0 1n uic
+linearize v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+wrdata startup_fast.txt v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+
+* 1 us ramp, LO enabled 5 us after it
+alterparam lo_en_at=6u
+alterparam lo_en_edge=0.1n
+reset
+save v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+tran 1n 15u 0 1n uic
+linearize v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+wrdata startup_late_lo.txt v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+
+* 100 us ramp with no LO
+alterparam ramp=100u
+alterparam lo_en_at=1
+alterparam lo_amp=0
+reset
+save v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+tran 10n 110u 0 20n uic
+linearize v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+wrdata startup_slow.txt v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
+.endc
+
+.end

@@ -1,0 +1,57 @@
+SAVOR supply: five supply tones to the differential IF, 1 GHz LO
+* ============================================================================
+* supply.sp  Supply rejection with the LO running
+* ============================================================================
+
+.include $ROOT/netlist/savor_rx.spice
+
+* supply with five 5 mV tones, then the package model
+vsupply   supply 0       dc {vdd}
+vtone1    tone1 supply   dc 0 sin(0 5m 1meg)
+vtone2    tone2 tone1    dc 0 sin(0 5m 2meg)
+vtone5    tone5 tone2    dc 0 sin(0 5m 5meg)
+vtone10   tone10 tone5   dc 0 sin(0 5m 10meg)
+vtone20   tone20 tone10  dc 0 sin(0 5m 20meg)
+lsupply   tone20 supply_l 1n
+rsupply   supply_l vdd   0.5
+
+* stimulus off behind 50 ohm
+rgen      rfin 0         50
+
+* LO, 0 dBm into 50 ohm at 1 GHz
+vlo       lo_gen 0       dc 0 sin(0 0.6325 1g)
+rlo       lo_gen lo      50
+
+* control pins, top gain code
+vlo_en    lo_en_gen 0    dc {vdd}
+rlo_en    lo_en_gen lo_en 1k
+vg10      g10_gen 0      dc 0
+rg10      g10_gen g10    1k
+vg20      g20_gen 0      dc {vdd}
+rg20      g20_gen g20    1k
+vterm     term_gen 0     dc 0
+rterm     term_gen term_en 1k
+
+* electrode in air at the port
+relectrode port electrode 5
+celectrode electrode 0   100f
+
+* IF load
+cifp      ifp 0          1p
+cifn      ifn 0          1p
+rif       ifp ifn        10k
+
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(ifp) v(ifn) v(vdd)
+tran 50p 1.2u 0 20p
+linearize v(ifp) v(ifn) v(vdd)
+wrdata supply_tones.txt v(ifp) v(ifn) v(vdd)
+.endc
+
+.end

@@ -1,0 +1,44 @@
+# ============================================================================
+# loop.py  Loop gain from a double injection and its phase margin
+# ============================================================================
+
+import numpy as np
+
+
+def double_injection(voltage_return, voltage_forward, current_probe):
+    """Return ratio from a series voltage and a shunt current injection.
+
+    Voltage run: voltage_return and voltage_forward are the node voltages on
+    the amplifier and feedback sides of the series source. Current run:
+    current_probe is the current into the series source's feedback-side
+    terminal, with a unit current injected on the amplifier side.
+    """
+    voltage_ratio = -np.asarray(voltage_return) / np.asarray(voltage_forward)
+    current_probe = np.asarray(current_probe)
+    current_ratio = -(1 + current_probe) / current_probe
+    return ((voltage_ratio * current_ratio - 1)
+            / (voltage_ratio + current_ratio + 2))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing of |T|.
+
+    A loop whose gain never reaches unity has no crossing and gets 180.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise through two points or more")
+    magnitude_db = 20 * np.log10(np.abs(loop_gain))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if magnitude_db[0] < 0:
+        return 180.0
+    below = np.nonzero(magnitude_db < 0)[0]
+    if below.size == 0:
+        raise ValueError("loop gain stays above unity over the sweep")
+    index = below[0]
+    share = magnitude_db[index - 1] / (magnitude_db[index - 1] - magnitude_db[index])
+    log_frequency = np.log10(frequency)
+    crossing = log_frequency[index - 1] + share * (log_frequency[index] - log_frequency[index - 1])
+    phase_at = np.interp(crossing, log_frequency[index - 1:index + 1], phase[index - 1:index + 1])
+    return 180.0 + phase_at

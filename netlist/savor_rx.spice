@@ -1,0 +1,23 @@
+* ============================================================================
+* savor_rx.spice  SAVOR receiver top level
+* ============================================================================
+
+.subckt savor_rx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss
+
+* bridge and calibration load
+xcoupler  rfin port ref vss                          savor_coupler
+xterm     port term_en vss vdd                       savor_term_switch
+
+* replica switch held off, so ref carries the off capacitance of port
+xtermref  ref vss vss vdd                            savor_term_switch
+
+* signal path
+xbuffer   port ref bufp bufn vdd vss ibuf            savor_buffer
+xmixer    bufp bufn lop lon mixp mixn vcm vss        savor_mixer
+xlo       lo lo_en lop lon vdd vss                   savor_lo_driver
+xifamp    mixp mixn ifp ifn g10 g20 vcm vdd vss iif  savor_if_amp
+
+* references
+xbias     vdd vss ibuf iif vcm                       savor_bias
+
+.ends savor_rx

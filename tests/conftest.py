@@ -1,0 +1,10 @@
+# ============================================================================
+# conftest.py  Test path set-up
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "bench"))
