@@ -6,6 +6,8 @@ SAVOR stability: IF amplifier loop gain at each code, LO parked
 * The IF amplifier is built here from its core and network, as savor_if_amp
 * builds it, with probes between the core outputs and all that they drive.
 
+.include $ROOT/netlist/savor_if_amp.spice
+
 .param inject=1 sign=-1 code_g10=0 code_g20=0
 
 vsupply   vdd 0          dc {vdd}
@@ -49,6 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
+* sign -1 drives the outputs apart (differential), +1 together (common mode)
 foreach code 0 10 20
   if $code eq 10
     alterparam code_g10=1
@@ -57,12 +60,8 @@ foreach code 0 10 20
     alterparam code_g10=0
     alterparam code_g20=1
   end
-  foreach mode dm cm
-    if $mode eq cm
-      alterparam sign=1
-    else
-      alterparam sign=-1
-    end
+  foreach sign -1 1
+    alterparam sign=$sign
     alterparam inject=1
     reset
     ac dec 40 1meg 10g
@@ -75,7 +74,7 @@ foreach code 0 10 20
     let voltage_return = {$voltage_run}.voltage_return
     let voltage_forward = {$voltage_run}.voltage_forward
     let current_probe = vprobep#branch
-    wrdata stability_{$mode}_{$code}.txt voltage_return voltage_forward current_probe
+    wrdata stability_{$sign}_{$code}.txt voltage_return voltage_forward current_probe
     destroy all
   end
 end

@@ -17,9 +17,9 @@ CODES = (0, 10, 20)
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for mode in ("dm", "cm"):
+    for mode, sign in (("dm", -1), ("cm", 1)):
         for code in CODES:
-            run = read_wrdata(folder / f"stability_{mode}_{code}.txt")
+            run = read_wrdata(folder / f"stability_{sign}_{code}.txt")
             loop = double_injection(run["voltage_return"], run["voltage_forward"],
                                     run["current_probe"])
             margin = phase_margin(run["frequency"].real, loop)

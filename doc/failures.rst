@@ -55,3 +55,72 @@ Rref units drawn exactly 2 % longer than the 400 ohm unit balance the bridge at
 Eight dummy units with open far ends put twice Rref's capacitance on port and
 cost 1.5 dB of directivity at tt. Four Rref-size units with both ends on port
 copy Rref's capacitance on ref.
+7. LO driver first stage at ss_cold
+-----------------------------------
+
+With regular-Vt devices at 1.62 V and -40 C the self-biased first inverter sat
+in weak inversion and gave a gain of 0.37 at 2 GHz. The first two stages use
+low-Vt devices, which gives a gain of about 3 per stage.
+
+8. LO duty cycle
+----------------
+
+The NAND, NOR and inverter ahead of the split had unequal rise and fall delays,
+and the duty cycle was off by 4 to 6 % at tt. A sharpening inverter ahead of the
+split, a 3:1 pfet to nfet ratio and a stronger NAND pull-up brought it to 50.0
+to 50.7 %.
+
+9. IF common-mode offset from finger binning
+--------------------------------------------
+
+An nf=5 lvt nfet carries 13 % more current than five single fingers, so the
+CMFB mirror ratio was wrong and the output common mode sat 70 mV off. The
+ratioed mirrors are now copies of the reference unit, and the CMFB diodes are
+trimmed to w = 1.97 um.
+
+10. CMFB pair in triode at ff_hot
+---------------------------------
+
+The CMFB pair drains sat at the 0.9 V Vgs of regular nfet diodes. Low-Vt diodes
+and first-stage loads fixed it and match the loads' Vds to the first-stage
+output node.
+
+11. IF amplifier tail at ss_cold
+--------------------------------
+
+The tail sources had only 0.24 V of Vsd at ss_cold with the input pair's body at
+vdd. The pair now sits in its own well, and the tail line has a low overdrive.
+
+12. Common-mode loop phase margin
+---------------------------------
+
+The CMFB diode node had a pole near 80 MHz, and the common-mode loop had 27
+degrees of margin. Smaller load gates, 40 uA per CMFB side and split tails with
+10 kohm of degeneration fixed it.
+
+13. Clamp leakage
+-----------------
+
+A strong-inversion comparator could not separate 0.3 V cleanly, and the clamp
+drew about 24 uA in normal operation. A wide pair in weak inversion and a 5 uA
+dead-zone sink on the clamp diode fixed it.
+
+14. Bias start-up held on
+-------------------------
+
+In the weak-inversion core the node that releases the start-up circuit sits at
+0.5 V, so the release nfet lost to the pull-up and the outputs gave 107 uA. The
+release nfet is now a 2 uA mirror of the core diode.
+
+15. Constant-gm spread
+----------------------
+
+A strong-inversion beta multiplier spread 3:1 over the corners (13 to 42 uA).
+Weak inversion reduced it to about 2:1 (13.3 to 28.5 uA), which the buffer and
+IF amplifier must accept.
+
+16. Model bins that stop ngspice
+--------------------------------
+
+An nfet_01v8 of w=4 nf=2 l=1 (negative Dsub) and a pfet_01v8 of w=0.42 l=20 at
+ss (Pclm) stop the simulator. These geometries are avoided.

@@ -4,7 +4,8 @@
 
 .subckt savor_bias vdd vss ibuf iif vcm
 
-* beta multiplier
+* Beta multiplier. The core runs in weak inversion, where its current follows kT/(q R)
+* and spans about 2:1 over the corners against 3:1 in strong inversion.
 xmn1    nb     nb     vss    vss  sky130_fd_pr__nfet_01v8     w=10 l=1 m=10         ad=2.9 as=2.9 pd=20.58 ps=20.58 ; reference diode, weak inversion at 5 uA
 xmn2    pb     nb     ns     vss  sky130_fd_pr__nfet_01v8     w=10 l=1 m=40         ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 4x, ln 4 sets the gm ratio
 xrs     ns     vss    vss         sky130_fd_pr__res_high_po   w=1.41 l=44.78                                 ; 10.6 kohm, 5 uA at tt
