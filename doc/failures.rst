@@ -124,3 +124,41 @@ IF amplifier must accept.
 
 An nfet_01v8 of w=4 nf=2 l=1 (negative Dsub) and a pfet_01v8 of w=0.42 l=20 at
 ss (Pclm) stop the simulator. These geometries are avoided.
+
+17. LO driver split too slow at ss_cold
+---------------------------------------
+
+The first LO driver split the chain with regular-Vt NAND and NOR gates, whose
+100 to 150 ps edges at ss_cold did not fit a 250 ps half period. Their outputs
+did not reach the rails, the cross-coupled inverters held the state, and at
+-3 dBm lop and lon stopped toggling. Every nfet is now low-Vt, every stage has
+a fanout of 3 or less, and the cross-coupled pairs are weak, so they align the
+edges without holding the state.
+
+18. LO input bias drift
+-----------------------
+
+A 5 pF coupling capacitor with a 100 kohm feedback resistor let a large LO
+move the input bias for more than 30 ns, and the duty cycle followed it by
+several percent. The capacitor is now 2 pF and the resistor about 30 kohm.
+
+19. Split from a self-biased node
+---------------------------------
+
+An early split took its pass gate from the self-biased node, and the
+cross-coupled pair behind it pulled that node's bias from 0.90 V to 0.23 V. The
+split now starts from a rail-to-rail node.
+
+20. Output stage with regular pfets
+-----------------------------------
+
+With regular-Vt pfets in the output stage the lop and lon crossing moved by
+about 10 ps between tt and ss_cold. Low-Vt pfet pull-ups at a ratio of 3.5 hold
+it within 3 ps.
+
+21. Duty cycle against LO level at ss_cold
+------------------------------------------
+
+At ss_cold the duty cycle was 56 % at -3 dBm and 50 % at +3 dBm, from unequal
+large-signal edges in the first two stages. Pfet ratios of 3.5 in those stages
+and 5 in the last gain stage bring it within 47.9 to 51.7 % at every corner.

@@ -23,8 +23,8 @@ xpcascode   cbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=48  l=0.5  
 xreplicapair     gbias  gbias  tailref   vss  sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ pair density
 xreplicacascode  cbias  cbias  drainref  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ cascode density
 
-xdividertop      vdd       drainref  vss  sky130_fd_pr__res_high_po  w=0.69  l=16   $ 8.1 kohm
-xdividermid      drainref  tailref   vss  sky130_fd_pr__res_high_po  w=0.69  l=6    $ 3.4 kohm
+xdividertop      vdd       drainref  vss  sky130_fd_pr__res_high_po  w=0.69  l=13   $ 6.7 kohm
+xdividermid      drainref  tailref   vss  sky130_fd_pr__res_high_po  w=0.69  l=9    $ 4.8 kohm, pair drain room for 0.3 V of CM
 xdividerbottom   tailref   vss       vss  sky130_fd_pr__res_high_po  w=0.69  l=5.4  $ 3.1 kohm, tail 0.4 V at ss_cold
 
 * ----------------------------------------------------------------------------

@@ -62,10 +62,10 @@ xmnp2   p2    p1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3   l=0.15  ad=0.87
 xmpp2   p2    p1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=12  l=0.15  ad=3.48   as=3.48   pd=24.58  ps=24.58  $ fanout about 3
 xmnn2   n2    n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3   l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ fanout about 3
 xmpn2   n2    n1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=12  l=0.15  ad=3.48   as=3.48   pd=24.58  ps=24.58  $ fanout about 3
-xmnp3   lop   p2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ two switch gates
-xmpp3   lop   p2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=21  l=0.35  ad=6.09   as=6.09   pd=42.58  ps=42.58  $ ratio 3.5 aligns crossings
-xmnn3   lon   n2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=6   l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ two switch gates
-xmpn3   lon   n2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=21  l=0.35  ad=6.09   as=6.09   pd=42.58  ps=42.58  $ ratio 3.5 aligns crossings
+xmnp3   lop   p2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58  $ two switch gates
+xmpp3   lop   p2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=31.5  l=0.35  ad=9.14   as=9.14   pd=63.58  ps=63.58  $ ratio 3.5 aligns crossings
+xmnn3   lon   n2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58  $ two switch gates
+xmpn3   lon   n2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=31.5  l=0.35  ad=9.14   as=9.14   pd=63.58  ps=63.58  $ ratio 3.5 aligns crossings
 
 * ---------------------------------------------------------------------------
 * Cross-coupled edge alignment

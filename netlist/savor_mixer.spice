@@ -7,12 +7,12 @@
 * ---------------------------------------------------------------------------
 * Switch ring
 * ---------------------------------------------------------------------------
-* W = 10 um gives about 90 ohm at tt and 130 ohm at ss_cold, small against
-* the 2 kohm IF load, for about 20 fF of gate per switch on the LO driver.
-xmlp1  rfp  lop  ifp  vss  sky130_fd_pr__nfet_01v8  w=10 l=0.15 nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmlp2  rfn  lop  ifn  vss  sky130_fd_pr__nfet_01v8  w=10 l=0.15 nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmln1  rfp  lon  ifn  vss  sky130_fd_pr__nfet_01v8  w=10 l=0.15 nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmln2  rfn  lon  ifp  vss  sky130_fd_pr__nfet_01v8  w=10 l=0.15 nf=2  ad=1.45 as=2.9 pd=10.58 ps=21.16
+* W = 20 um gives about 45 ohm at tt and 65 ohm at ss_cold. Narrower switches
+* modulated their on resistance enough to cost 0.8 dB of compression at ss_cold.
+xmlp1  rfp  lop  ifp  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmlp2  rfn  lop  ifn  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmln1  rfp  lon  ifn  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmln2  rfn  lon  ifp  vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=4  ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * ---------------------------------------------------------------------------
 * RF bleed to common mode
