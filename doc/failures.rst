@@ -162,3 +162,32 @@ it within 3 ps.
 At ss_cold the duty cycle was 56 % at -3 dBm and 50 % at +3 dBm, from unequal
 large-signal edges in the first two stages. Pfet ratios of 3.5 in those stages
 and 5 in the last gain stage bring it within 47.9 to 51.7 % at every corner.
+
+22. Receiver compression at ss_cold
+-----------------------------------
+
+The first whole-receiver run gave an input 1 dB compression of -7.4 dBm at
+ss_cold with an open at the port, against -6 dBm. The open puts about 0.3 V
+peak of common mode on the buffer gates, the sources follow it, and the pair
+ran out of drain-source room. The mixer's 10 um switches added about 0.8 dB
+through on-resistance modulation. The buffer's pair drain level was raised
+from 0.45 to 0.54 of vdd, the switches were widened to 20 um, and the LO
+driver's output stage was scaled by 1.5 to keep its edges. The figure at
+ss_cold became -5.7 dBm.
+
+23. Operating point fallback with mismatch
+------------------------------------------
+
+With mismatch samples at ss_cold the operating point of the supply bench fell
+back to a transient one, because the LO driver's self-biased chain has no
+defined DC output. The benches that run the LO give its nodes a consistent
+start state with .nodeset, and the operating point then converges directly.
+
+24. LO skew at ss_cold after the output stage grew
+--------------------------------------------------
+
+When the final LO inverters were scaled by 1.5 for the wider mixer switches,
+the stage ahead of them kept its size, and its slow pull-up opened about 13 ps
+of skew at ss_cold. That stage and both cross-coupled pairs were scaled with
+the final stage, and the skew returned to 1.4 ps or less. A stronger pull-up
+alone overcorrected to about 15 ps the other way.

@@ -58,14 +58,14 @@ xmncl   n1    enb   vss  vss  sky130_fd_pr__nfet_01v8      w=0.5 l=0.15  ad=0.14
 * The output pull-ups are low-Vt so that they track the low-Vt pull-downs.
 * Regular pfets here moved the lop/lon crossing by about 10 ps between tt
 * and ss_cold.
-xmnp2   p2    p1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3   l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ fanout about 3
-xmpp2   p2    p1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=12  l=0.15  ad=3.48   as=3.48   pd=24.58  ps=24.58  $ fanout about 3
-xmnn2   n2    n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3   l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ fanout about 3
-xmpn2   n2    n1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=12  l=0.15  ad=3.48   as=3.48   pd=24.58  ps=24.58  $ fanout about 3
+xmnp2   p2    p1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.5 l=0.15  ad=1.305  as=1.305  pd=9.58   ps=9.58   $ fanout about 4
+xmpp2   p2    p1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=18  l=0.15  ad=5.22   as=5.22   pd=36.58  ps=36.58  $ ratio 4 balances both paths
+xmnn2   n2    n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.5 l=0.15  ad=1.305  as=1.305  pd=9.58   ps=9.58   $ fanout about 4
+xmpn2   n2    n1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=18  l=0.15  ad=5.22   as=5.22   pd=36.58  ps=36.58  $ ratio 4 balances both paths
 xmnp3   lop   p2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58  $ two switch gates
-xmpp3   lop   p2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=31.5  l=0.35  ad=9.14   as=9.14   pd=63.58  ps=63.58  $ ratio 3.5 aligns crossings
+xmpp3   lop   p2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=31.5 l=0.35 ad=9.14   as=9.14   pd=63.58  ps=63.58  $ ratio 3.5 aligns crossings
 xmnn3   lon   n2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=9   l=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58  $ two switch gates
-xmpn3   lon   n2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=31.5  l=0.35  ad=9.14   as=9.14   pd=63.58  ps=63.58  $ ratio 3.5 aligns crossings
+xmpn3   lon   n2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=31.5 l=0.35 ad=9.14   as=9.14   pd=63.58  ps=63.58  $ ratio 3.5 aligns crossings
 
 * ---------------------------------------------------------------------------
 * Cross-coupled edge alignment
@@ -74,14 +74,14 @@ xmnx1a  n1    p1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15  ad=0.14
 xmpx1a  n1    p1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=2   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ a third of the split
 xmnx1b  p1    n1    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5 l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ a third of the split
 xmpx1b  p1    n1    vdd  vdd  sky130_fd_pr__pfet_01v8      w=2   l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ a third of the split
-xmnx2a  n2    p2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ a third of the stage
-xmpx2a  n2    p2    vdd  vdd  sky130_fd_pr__pfet_01v8      w=4   l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ a third of the stage
-xmnx2b  p2    n2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ a third of the stage
-xmpx2b  p2    n2    vdd  vdd  sky130_fd_pr__pfet_01v8      w=4   l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ a third of the stage
-xmnx3a  lon   lop   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.5 l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ under half of the driver
-xmpx3a  lon   lop   vdd  vdd  sky130_fd_pr__pfet_01v8      w=10  l=0.15  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ under half of the driver
-xmnx3b  lop   lon   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=2.5 l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ under half of the driver
-xmpx3b  lop   lon   vdd  vdd  sky130_fd_pr__pfet_01v8      w=10  l=0.15  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ under half of the driver
+xmnx2a  n2    p2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ a third of the stage
+xmpx2a  n2    p2    vdd  vdd  sky130_fd_pr__pfet_01v8      w=6   l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ a third of the stage
+xmnx2b  p2    n2    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ a third of the stage
+xmpx2b  p2    n2    vdd  vdd  sky130_fd_pr__pfet_01v8      w=6   l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ a third of the stage
+xmnx3a  lon   lop   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08   ps=8.08   $ under half of the driver
+xmpx3a  lon   lop   vdd  vdd  sky130_fd_pr__pfet_01v8      w=15  l=0.15  ad=4.35   as=4.35   pd=30.58  ps=30.58  $ under half of the driver
+xmnx3b  lop   lon   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08   ps=8.08   $ under half of the driver
+xmpx3b  lop   lon   vdd  vdd  sky130_fd_pr__pfet_01v8      w=15  l=0.15  ad=4.35   as=4.35   pd=30.58  ps=30.58  $ under half of the driver
 
 * ---------------------------------------------------------------------------
 * Supply decoupling
