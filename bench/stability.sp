@@ -28,9 +28,9 @@ xcoupler  rfin port ref 0                            savor_coupler
 xterm     port 0 0 vdd                               savor_term_switch
 xtermref  ref 0 0 vdd                                savor_term_switch
 xbuffer   port ref bufp bufn vdd 0 ibuf              savor_buffer
-xmixer    bufp bufn lop lon mixp mixn vcm 0          savor_mixer
+xmixer    bufp bufn lop lon mixp mixn vmix 0         savor_mixer
 xlo       lo lo_en lop lon vdd 0                     savor_lo_driver
-xbias     vdd 0 ibuf iif vcm                         savor_bias
+xbias     vdd 0 ibuf iif vcm vmix                    savor_bias
 xnetwork  mixp mixn sump sumn outp outn g10 g20 vdd 0 savor_if_network
 xcore     sump sumn corep coren outp outn vcm vdd 0 iif savor_if_core
 

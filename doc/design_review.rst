@@ -126,3 +126,46 @@ through against the first circuit as follows.
        cycles after other changes.
      - Waits for the control logic. The rule and its logic bench case are on
        the pending list.
+
+3. Simulation cost
+------------------
+
+The CPU time of each bench at tt is listed below. It was taken with
+``make cputime``, which runs ``signoff sim signoff/savor.toml BENCH --corner tt
+--samples 0`` under /usr/bin/time on the 8-core development machine, on the
+schematic before the mixer's hold level got its own divider. A whole
+``signoff run signoff/savor.toml`` took 24 minutes of wall time and 126 CPU
+minutes on 8 cores, and ``signoff run signoff/savor_cases.toml`` took 4
+minutes. The startup bench at ss_cold is the longest single run, at about
+12 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated per run
+     - CPU at tt
+   * - directivity
+     - two AC sweeps, 0.1 to 2 GHz
+     - 3 s
+   * - chain
+     - two operating points, 4 x 0.3 us at a 2 GHz LO
+     - 279 s
+   * - compression
+     - 14 x 0.13 us at a 2 GHz LO
+     - 430 s
+   * - supply
+     - 1.2 us at a 1 GHz LO
+     - 209 s
+   * - leakage
+     - 0.15 us at a 2 GHz LO
+     - 51 s
+   * - termination
+     - one AC sweep, 1 MHz to 2 GHz
+     - 2 s
+   * - stability
+     - 12 AC sweeps, 1 MHz to 10 GHz
+     - 9 s
+   * - startup
+     - 2 x 15 us at a 0.1 GHz LO, 110 us with no LO
+     - 444 s

@@ -191,3 +191,14 @@ the stage ahead of them kept its size, and its slow pull-up opened about 13 ps
 of skew at ss_cold. That stage and both cross-coupled pairs were scaled with
 the final stage, and the skew returned to 1.4 ps or less. A stronger pull-up
 alone overcorrected to about 15 ps the other way.
+
+25. V_CM_IF pulled by the mixer bleed resistors
+-----------------------------------------------
+
+The mixer's bleed resistors returned to V_CM_IF, whose divider has a 126 kohm
+source. The IF amplifier's common-mode offset drives DC current through the
+bleeds into that node, and V_CM_IF follows the amplifier's own output common
+mode, so the offset is multiplied by about 4.6. One mismatch sample at
+ss_cold put V_CM_IF at 0.29 V instead of 0.49 V, and its operating point only
+converged through the transient fallback. The bleeds now return to a second,
+separate divider (vmix) in the bias block, so V_CM_IF carries no DC current.

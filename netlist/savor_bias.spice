@@ -2,7 +2,7 @@
 * savor_bias.spice  Constant-gm reference, mirrors and V_CM_IF divider
 * ============================================================================
 
-.subckt savor_bias vdd vss ibuf iif vcm
+.subckt savor_bias vdd vss ibuf iif vcm vmix
 
 * Beta multiplier. The core runs in weak inversion, where its current follows kT/(q R)
 * and spans about 2:1 over the corners against 3:1 in strong inversion.
@@ -43,11 +43,29 @@ xrv10   dv9    vss    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
 xcvt    vcm    vdd                sky130_fd_pr__cap_mim_m3_1  w=27.4 l=27.4                                  ; 1.5 pF
 xcvb    vcm    vss                sky130_fd_pr__cap_mim_m3_1  w=41.8 l=41.8                                  ; 3.5 pF, 0.6 us with the 126 kohm source
 
+* Mixer hold level, a second divider like the first. The mixer's bleed
+* resistors carry the IF amplifier's common-mode offset as DC current, and on
+* the 126 kohm vcm source that current pulled vcm 0.23 V low at ss_cold with
+* mismatch. The bleeds therefore get their own reference.
+xrm1    vdd    dm1    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39                                 ; 60 kohm unit, as vcm
+xrm2    dm1    dm2    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm3    dm2    dm3    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm4    dm3    dm4    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm5    dm4    dm5    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm6    dm5    dm6    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm7    dm6    vmix   vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm8    vmix   dm8    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm9    dm8    dm9    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xrm10   dm9    vss    vss         sky130_fd_pr__res_high_po   w=0.35 l=59.39
+xcmt    vmix   vdd                sky130_fd_pr__cap_mim_m3_1  w=27.4 l=27.4                                  ; 1.5 pF
+xcmb    vmix   vss                sky130_fd_pr__cap_mim_m3_1  w=41.8 l=41.8                                  ; 3.5 pF
+
 * estimated wire loads
 cw_pb          pb     vss  20f
 cw_nb          nb     vss  10f
 cw_ibuf        ibuf   vss  50f
 cw_iif         iif    vss  50f
 cw_vcm         vcm    vss  30f
+cw_vmix        vmix   vss  30f
 
 .ends savor_bias

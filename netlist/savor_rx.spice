@@ -13,11 +13,11 @@ xtermref  ref vss vss vdd                            savor_term_switch
 
 * signal path
 xbuffer   port ref bufp bufn vdd vss ibuf            savor_buffer
-xmixer    bufp bufn lop lon mixp mixn vcm vss        savor_mixer
+xmixer    bufp bufn lop lon mixp mixn vmix vss       savor_mixer
 xlo       lo lo_en lop lon vdd vss                   savor_lo_driver
 xifamp    mixp mixn ifp ifn g10 g20 vcm vdd vss iif  savor_if_amp
 
 * references
-xbias     vdd vss ibuf iif vcm                       savor_bias
+xbias     vdd vss ibuf iif vcm vmix                  savor_bias
 
 .ends savor_rx
