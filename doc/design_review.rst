@@ -133,11 +133,10 @@ through against the first circuit as follows.
 The CPU time of each bench at tt is listed below. It was taken with
 ``make cputime``, which runs ``signoff sim signoff/savor.toml BENCH --corner tt
 --samples 0`` under /usr/bin/time on the 8-core development machine, on the
-schematic before the mixer's hold level got its own divider. A whole
-``signoff run signoff/savor.toml`` took 24 minutes of wall time and 126 CPU
-minutes on 8 cores, and ``signoff run signoff/savor_cases.toml`` took 4
-minutes. The startup bench at ss_cold is the longest single run, at about
-12 minutes.
+schematic before the mixer's hold level got its own divider. The whole of
+.ci/run, with both configurations, took 1792 s of wall time and 123 CPU
+minutes in a fresh clone on 8 cores. The startup bench at ss_cold is the
+longest single run, at about 12 minutes.
 
 .. list-table::
    :header-rows: 1

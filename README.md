@@ -59,10 +59,36 @@ The table below gives each row of the specification with its limit, the value
 at the typical corner, and the worst value over the signed-off corners
 (tt, ss_cold, ff_hot) with the corner that gives it. Every figure comes from
 the schematic, with junction areas and estimated wire loads, and was made by
-`signoff sim signoff/savor.toml BENCH --corner CORNER` on the commit that
-carries this table. No block is drawn yet, so no figure is extracted.
+one `signoff run signoff/savor.toml` of commit d0ebfef, run by .ci/run in a
+fresh clone. No block is drawn yet, so no figure is extracted. The mismatch
+rows use fixed seeds. LO leakage reads this low because the schematic has no
+substrate or wiring coupling, so it will rise once the mixer is drawn.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst (corner) | Source |
+|---|---|---|---|---|
+| Directivity, 0.1 to 2 GHz | at least 20 dB | 39.7 dB | 24.2 dB (ss_cold) | schematic |
+| Directivity, 20 mismatch seeds at tt | at least 20 dB | | 36.3 dB (seed 4) | schematic |
+| Directivity, stretch | at least 25 dB | 39.7 dB | 24.2 dB (ss_cold), missed | schematic |
+| Corrected reflection error, tt (function_typ) | at most 0.02 | 0.00034 | | schematic |
+| Corrected reflection error | at most 0.02 | 0.00034 | 0.00049 (ss_cold) | schematic |
+| Conversion gain at 2 GHz, top code | at least 8 dB | 17.0 dB | 14.9 dB (ff_hot) | schematic |
+| Input 1 dB compression, lowest code | at least -6 dBm | -3.3 dBm | -5.1 dBm (ss_cold, open) | schematic |
+| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -24.8 dB | -24.2 dB (ss_cold, seed 4) | schematic |
+| LO leakage at the test port | at most -45 dBm | -108.6 dBm | -108.6 dBm (tt) | schematic |
+| LO leakage, stretch | at most -55 dBm | -108.6 dBm | -108.6 dBm (tt) | schematic |
+| Termination return loss, on, to 2 GHz | at least 15 dB | 45.4 dB | 29.7 dB (ff_hot) | schematic |
+| Supply power, 2 GHz LO | at most 25 mW | 16.7 mW | | schematic |
+| Differential loop phase margin, every code | at least 45 deg | 63.2 deg | 59.4 deg (ff_hot) | schematic |
+| Common-mode loop phase margin, every code | at least 45 deg | 55.6 deg | 51.5 deg (ff_hot) | schematic |
+| Start-up settling, ramps and late LO | at most 10 us | 0.17 us | 0.44 us (ss_cold) | schematic |
+| Model against transistors | at most 1 dB | not built | | |
+| Control logic bench, reset test, flow | as locked | not built | | |
+
+The project's own configuration, signoff/savor_cases.toml, runs the chain and
+start-up benches at slow devices, low resistors, 1.62 V and 85 C, a
+combination that the locked corners leave out. There the corrected reflection error is
+0.00036, the conversion gain 15.4 dB and the start-up settling 0.02 us, from
+the schematic in the same CI run.
 
 Noise has not been estimated yet. The rows of the model, the control logic and
 its flow have no bench yet and stand in signoff/pending, with every other part
