@@ -46,10 +46,7 @@ rif       ifp ifn        10k
 
 xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
 
-* LO driver start state: its self-biased chain has no defined DC output, and
-* without a hint the operating point at ss_cold falls back to a transient one
-.nodeset v(xrx.xlo.c)={vdd} v(xrx.xlo.d)=0 v(xrx.xlo.p1)={vdd} v(xrx.xlo.n1)=0
-+ v(xrx.xlo.p2)=0 v(xrx.xlo.n2)={vdd} v(xrx.lop)={vdd} v(xrx.lon)=0
+.include $ROOT/bench/lo_start.spice
 
 .control
 set num_threads=1
