@@ -53,24 +53,17 @@ option numdgt=12
 * generator levels for about -20 to +6 dBm incident
 set levels = ( 0.116 0.231 0.410 0.651 0.919 1.458 2.311 )
 
-alterparam short_on=1
-foreach level $levels
-  alterparam emf=$level
-  reset
-  save v(ifp) v(ifn) v(port) vshort#branch
-  tran 5p 130n 0 10p
-  linearize v(ifp) v(ifn) v(port) vshort#branch
-  wrdata compression_short_{$level}.txt v(ifp) v(ifn) v(port) vshort#branch
-end
-
-alterparam short_on=0
-foreach level $levels
-  alterparam emf=$level
-  reset
-  save v(ifp) v(ifn) v(port) vshort#branch
-  tran 5p 130n 0 10p
-  linearize v(ifp) v(ifn) v(port) vshort#branch
-  wrdata compression_open_{$level}.txt v(ifp) v(ifn) v(port) vshort#branch
+* short_on 1 is the short, 0 the open
+foreach short_on 1 0
+  alterparam short_on=$short_on
+  foreach level $levels
+    alterparam emf=$level
+    reset
+    save v(ifp) v(ifn) v(port) vshort#branch
+    tran 5p 130n 0 10p
+    linearize v(ifp) v(ifn) v(port) vshort#branch
+    wrdata compression_{$short_on}_{$level}.txt v(ifp) v(ifn) v(port) vshort#branch
+  end
 end
 .endc
 

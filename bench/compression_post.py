@@ -18,9 +18,9 @@ IF_HZ = RF_HZ - LO_HZ
 WINDOW = (30e-9, 130e-9)
 
 
-def sweep(folder, load):
+def sweep(folder, load, short_on):
     points = []
-    for path in sorted(folder.glob(f"compression_{load}_*.txt")):
+    for path in sorted(folder.glob(f"compression_{short_on}_*.txt")):
         run = read_wrdata(path)
         volt = tone_phasor(run["time"], run["v(port)"], RF_HZ, *WINDOW, others=(LO_HZ,))
         amp = tone_phasor(run["time"], run["vshort#branch"], RF_HZ, *WINDOW, others=(LO_HZ,))
@@ -33,8 +33,8 @@ def sweep(folder, load):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for load in ("short", "open"):
-        points = sweep(folder, load)
+    for load, short_on in (("short", 1), ("open", 0)):
+        points = sweep(folder, load, short_on)
         p1db, compressed = compression_point(points)
         print(f"p1db_{load}_dbm = {p1db:.3f}")
         print(f"compressed_{load} = {int(compressed)}")
