@@ -12,7 +12,8 @@ The plan was read by reviewers who had no part in it, working concrete cases
 by hand against the requirements. Each finding below was fixed in the plan
 before the first circuit, and no limit was eased. The table gives the failing
 case, its severity, the fix, and the test or run that covers it in this
-repository.
+repository. The figures in the failing cases were worked by hand from the
+plan and the kit's model files, not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +88,8 @@ repository.
 2. Second review
 ----------------
 
-A second reading of the plan found three more cases. They were worked
-through against the first circuit as follows.
+A second reading of the plan found three more cases, worked by hand without
+simulation. The first circuit answers them as follows.
 
 .. list-table::
    :header-rows: 1

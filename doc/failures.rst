@@ -6,7 +6,10 @@ SAVOR design failures
 =====================
 
 Each failure met while building the receiver is kept here with its cause and
-its fix.
+its fix. Every figure below comes from the schematic, simulated in ngspice at
+the corner named, either in a block testbench of the cell concerned or in
+``signoff sim`` and ``signoff run`` of signoff/savor.toml where the note says
+so. None comes from a model or an extracted layout.
 
 1. Buffer stack headroom
 ------------------------
@@ -166,14 +169,14 @@ and 5 in the last gain stage bring it within 47.9 to 51.7 % at every corner.
 22. Receiver compression at ss_cold
 -----------------------------------
 
-The first whole-receiver run gave an input 1 dB compression of -7.4 dBm at
-ss_cold with an open at the port, against -6 dBm. The open puts about 0.3 V
+The first ``signoff run signoff/savor.toml`` gave an input 1 dB compression of
+-7.4 dBm at ss_cold with an open at the port, against -6 dBm. The open puts about 0.3 V
 peak of common mode on the buffer gates, the sources follow it, and the pair
 ran out of drain-source room. The mixer's 10 um switches added about 0.8 dB
 through on-resistance modulation. The buffer's pair drain level was raised
 from 0.45 to 0.54 of vdd, the switches were widened to 20 um, and the LO
 driver's output stage was scaled by 1.5 to keep its edges. The figure at
-ss_cold became -5.7 dBm.
+ss_cold became -5.7 dBm in ``signoff sim`` of the compression bench.
 
 23. Operating point fallback with mismatch
 ------------------------------------------
