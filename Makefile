@@ -8,7 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 BENCHES  := directivity chain compression supply leakage termination stability startup
 PYTHON   ?= python3
 
-.PHONY: chain test pytest signoff dc latch cputime lock
+.PHONY: chain test pytest signoff layout pictures crossed leakage-seeds load-step dc latch cputime lock
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner
@@ -21,7 +21,7 @@ chain:
 # What CI runs
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,26 @@ signoff:
 	done
 
 # ----------------------------------------------------------------------------
+# Drawn blocks
+# ----------------------------------------------------------------------------
+
+LAYOUTS := $(wildcard layout/savor_*.py)
+
+layout:
+	@mkdir -p build/gds
+	@for script in $(LAYOUTS); do \
+	  echo "== $$script"; \
+	  $(PYTHON) $$script || exit 1; \
+	done
+
+# pictures of the drawn blocks for doc/
+pictures: layout
+	@for script in $(LAYOUTS); do \
+	  cell=$$(basename $$script .py); \
+	  $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
 # Design checks outside the rows
 # ----------------------------------------------------------------------------
 
@@ -40,6 +60,31 @@ signoff:
 dc:
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) buffer_dc --corner $$corner --samples 0 || exit 1; \
+	done
+
+# crossed corners, each block's shortest bench, then chain and compression at
+# the two crossings with a 1.62 V supply, where headroom is least
+CROSSED  := signoff/outside/savor_crossed.toml
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives,tt_cold_low_passives,tt_hot_high_passives
+
+crossed:
+	signoff sim $(CROSSED) directivity termination stability leakage --corner $(CROSSINGS) -j 4 --out build/crossed/short
+	signoff sim $(CROSSED) chain compression --corner ss_cold_low_passives,ff_hot_low_supply -j 4 --out build/crossed/long
+
+# LO leakage over five fixed mismatch seeds at tt
+leakage-seeds:
+	signoff sim signoff/outside/savor_leakage_seeds.toml leakage --corner tt --samples 5 -j 4 --out build/leakage_seeds
+
+# corrected error of the tt chain for the load standard's step and +-10 fF
+LOAD_STEP_RUN := build/load_step
+load-step:
+	signoff sim $(CONFIG) chain --corner tt --samples 0 --out $(LOAD_STEP_RUN)
+	@step=$$($(PYTHON) -c "import sys; sys.path.insert(0, 'model'); from savor.standards import SWITCH_DELTA_FARAD as s; print(s * 1e15)"); \
+	for offset in -10 0 10; do \
+	  ff=$$($(PYTHON) -c "print($$step + $$offset)"); \
+	  echo "== switch step $$ff fF"; \
+	  SIGNOFF_DIR=$(LOAD_STEP_RUN)/spec/chain/tt SIGNOFF_VDD=1.8 \
+	    $(PYTHON) bench/chain_post.py --switch-delta-ff $$ff | grep gamma_error || exit 1; \
 	done
 
 # operating point started with the IF outputs at vdd

@@ -3,100 +3,13 @@ SAVOR chain: four port states at 2.01 GHz, corrected by three standards
 * chain.sp  Whole-receiver transient for gain, power and correction
 * ============================================================================
 
-.include $ROOT/netlist/savor_rx.spice
-
-.param term_on=0 short_on=0 sample_on=0 dc_reading=0
-.param emf=0.065
-
-* supply with package model
-vsupply   supply 0       dc {vdd}
-lsupply   supply supply_l 1n
-rsupply   supply_l vdd   0.5
-
-* stimulus, -25 dBm incident at the port
-vgen      gen 0          dc 0 sin(0 {emf} 2.01g)
-rgen      gen rfin       {50 + dc_reading*1e12}
-iohm      0 rfin         dc {dc_reading*0.2m}
-
-* LO, 0 dBm into 50 ohm
-vlo       lo_gen 0       dc 0 sin(0 0.6325 2g)
-rlo       lo_gen lo      50
-
-* control pins, top gain code
-vlo_en    lo_en_gen 0    dc {vdd}
-rlo_en    lo_en_gen lo_en 1k
-vg10      g10_gen 0      dc 0
-rg10      g10_gen g10    1k
-vg20      g20_gen 0      dc {vdd}
-rg20      g20_gen g20    1k
-vterm     term_gen 0     dc {vdd*term_on}
-rterm     term_gen term_en 1k
-
-* port: short with current sense, electrode with or without sample
-vshort    port short_n   dc 0
-rshort    short_n 0      {1e-6 + (1-short_on)*1e12}
-relectrode port electrode 5
-celectrode electrode 0   {100f + sample_on*100f}
-rsample   electrode 0    {2k + (1-sample_on)*1e12}
-
-* IF load
-cifp      ifp 0          1p
-cifn      ifn 0          1p
-rif       ifp ifn        10k
-
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
-
-.include $ROOT/bench/lo_start.spice
+.param rf_hz=2.01g lo_hz=2g
+.include $ROOT/bench/chain_circuit.spice
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-
-* DC resistance at rfin, generator removed
-alterparam dc_reading=1
-reset
-op
-let rfin_off_ohm = v(rfin)/0.2m
-echo "rfin_off_ohm = $&rfin_off_ohm"
-alterparam term_on=1
-reset
-op
-let rfin_on_ohm = v(rfin)/0.2m
-echo "rfin_on_ohm = $&rfin_on_ohm"
-alterparam dc_reading=0
-alterparam term_on=0
-
-* short
-alterparam short_on=1
-reset
-save v(ifp) v(ifn) v(port) vshort#branch vsupply#branch
-tran 5p 300n 0 10p
-linearize v(ifp) v(ifn) v(port) vshort#branch vsupply#branch
-wrdata chain_short.txt v(ifp) v(ifn) v(port) vshort#branch vsupply#branch
-alterparam short_on=0
-
-* electrode in air
-reset
-tran 5p 300n 0 10p
-linearize v(ifp) v(ifn)
-wrdata chain_air.txt v(ifp) v(ifn)
-
-* load standard, switch on beside the electrode
-alterparam term_on=1
-reset
-tran 5p 300n 0 10p
-linearize v(ifp) v(ifn)
-wrdata chain_load.txt v(ifp) v(ifn)
-alterparam term_on=0
-
-* electrode with sample
-alterparam sample_on=1
-reset
-tran 5p 300n 0 10p
-linearize v(ifp) v(ifn)
-wrdata chain_sample.txt v(ifp) v(ifn)
+set step=5p
+set max_step=10p
+.include $ROOT/bench/chain_run.control
 .endc
 
 .end

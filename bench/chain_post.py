@@ -3,6 +3,7 @@
 # chain_post.py  Gain, power and corrected reflection from the chain
 # ============================================================================
 
+import argparse
 import os
 import re
 import sys
@@ -17,9 +18,6 @@ from savor import (correct, electrode_impedance, error_terms, gamma,  # noqa: E4
                    tone_phasor)
 from savor.standards import SWITCH_DELTA_FARAD  # noqa: E402
 
-RF_HZ = 2.01e9
-LO_HZ = 2.0e9
-IF_HZ = RF_HZ - LO_HZ
 WINDOW = (100e-9, 300e-9)
 
 
@@ -30,49 +28,65 @@ def logged_value(log_text, name):
     return float(found[0])
 
 
-def if_phasor(run):
-    return tone_phasor(run["time"], run["v(ifp)"] - run["v(ifn)"], IF_HZ, *WINDOW)
+def if_phasor(run, rf_hz, lo_hz):
+    return tone_phasor(run["time"], run["v(ifp)"] - run["v(ifn)"], rf_hz - lo_hz, *WINDOW,
+                       others=(lo_hz, rf_hz))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    supply_volt = float(os.environ["SIGNOFF_VDD"])
-    log_text = (folder / "run.log").read_text()
-    runs = {name: read_wrdata(folder / f"chain_{name}.txt")
-            for name in ("short", "air", "load", "sample")}
+def chain_figures(runs, rfin_off_ohm, rfin_on_ohm, supply_volt, rf_hz, lo_hz,
+                  switch_delta_farad=SWITCH_DELTA_FARAD):
+    """Gain, power and corrected reflection from the four chain runs."""
+    if not 0 < lo_hz < rf_hz:
+        raise ValueError("need 0 < LO < RF")
 
     # incident wave at the shorted port
     short = runs["short"]
-    port_volt = tone_phasor(short["time"], short["v(port)"], RF_HZ, *WINDOW, others=(LO_HZ,))
-    port_amp = tone_phasor(short["time"], short["vshort#branch"], RF_HZ, *WINDOW, others=(LO_HZ,))
+    port_volt = tone_phasor(short["time"], short["v(port)"], rf_hz, *WINDOW, others=(lo_hz,))
+    port_amp = tone_phasor(short["time"], short["vshort#branch"], rf_hz, *WINDOW, others=(lo_hz,))
     incident = (port_volt + 50 * port_amp) / 2
-    readings = {name: if_phasor(run) for name, run in runs.items()}
-    gain_db = 20 * np.log10(abs(readings["short"]) / abs(incident))
+    readings = {name: if_phasor(run, rf_hz, lo_hz) for name, run in runs.items()}
 
     # supply power over the window
     inside = (short["time"] >= WINDOW[0]) & (short["time"] <= WINDOW[1])
     power_mw = -np.mean(short["vsupply#branch"][inside]) * supply_volt * 1e3
 
     # load standard from the two DC readings at rfin
-    switch_ohm = switch_resistance(logged_value(log_text, "rfin_off_ohm"),
-                                   logged_value(log_text, "rfin_on_ohm"))
+    switch_ohm = switch_resistance(rfin_off_ohm, rfin_on_ohm)
     actual = {"short": -1.0,
-              "air": gamma(electrode_impedance(RF_HZ)),
-              "load": load_standard_gamma(RF_HZ, switch_ohm, SWITCH_DELTA_FARAD)}
-    terms = error_terms(readings, actual)
-    measured = correct(readings["sample"], terms)
-    true = gamma(electrode_impedance(RF_HZ, sample=True))
+              "air": gamma(electrode_impedance(rf_hz)),
+              "load": load_standard_gamma(rf_hz, switch_ohm, switch_delta_farad)}
+    measured = correct(readings["sample"], error_terms(readings, actual))
+    true = gamma(electrode_impedance(rf_hz, sample=True))
 
-    incident_dbm = 10 * np.log10(abs(incident) ** 2 / (2 * 50) * 1e3)
-    print(f"incident_dbm = {incident_dbm:.3f}")
-    print(f"switch_ohm = {switch_ohm:.3f}")
-    print(f"gamma_sample_re = {measured.real:.5f}")
-    print(f"gamma_sample_im = {measured.imag:.5f}")
-    print(f"gamma_true_re = {true.real:.5f}")
-    print(f"gamma_true_im = {true.imag:.5f}")
-    print(f"gain_db = {gain_db:.3f}")
-    print(f"gamma_error = {abs(measured - true):.5f}")
-    print(f"power_mw = {power_mw:.3f}")
+    return {"incident_dbm": 10 * np.log10(abs(incident) ** 2 / (2 * 50) * 1e3),
+            "switch_ohm": switch_ohm,
+            "gamma_sample_re": measured.real,
+            "gamma_sample_im": measured.imag,
+            "gamma_true_re": true.real,
+            "gamma_true_im": true.imag,
+            "gain_db": 20 * np.log10(abs(readings["short"]) / abs(incident)),
+            "gamma_error": abs(measured - true),
+            "power_mw": power_mw}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rf-hz", type=float, default=2.01e9)
+    parser.add_argument("--lo-hz", type=float, default=2.0e9)
+    parser.add_argument("--switch-delta-ff", type=float, default=SWITCH_DELTA_FARAD * 1e15)
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log_text = (folder / "run.log").read_text()
+    runs = {name: read_wrdata(folder / f"chain_{name}.txt")
+            for name in ("short", "air", "load", "sample")}
+    figures = chain_figures(runs, logged_value(log_text, "rfin_off_ohm"),
+                            logged_value(log_text, "rfin_on_ohm"),
+                            float(os.environ["SIGNOFF_VDD"]),
+                            arguments.rf_hz, arguments.lo_hz,
+                            arguments.switch_delta_ff * 1e-15)
+    for name, value in figures.items():
+        print(f"{name} = {value:.5f}")
 
 
 if __name__ == "__main__":

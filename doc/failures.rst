@@ -205,3 +205,18 @@ mode, so the offset is multiplied by about 4.6. One mismatch sample at
 ss_cold put V_CM_IF at 0.29 V instead of 0.49 V, and its operating point only
 converged through the transient fallback. The bleeds now return to a second,
 separate divider (vmix) in the bias block, so V_CM_IF carries no DC current.
+
+26. Stability bench blind to a latched amplifier
+------------------------------------------------
+
+With the inputs of the common-mode error amplifier swapped, the IF
+amplifier's common-mode loop turns positive and its outputs latch at a rail.
+The stability bench at tt then printed 180 deg for every loop, because the
+phase margin of a loop gain that never reaches unity was taken as 180 deg,
+and both stability rows passed (``signoff sim signoff/savor.toml stability
+--corner tt`` on a patched copy, schematic). A loop gain below unity at the
+lowest frequency now fails the measurement, because a feedback amplifier
+without loop gain is dead or latched, and a negative return ratio at DC
+counts from -180 deg, so positive feedback gets no margin. The same patched
+copy now fails both rows, and the receiver's own margins are unchanged
+(63.19 and 55.55 deg at tt).

@@ -46,9 +46,28 @@ def test_phase_margin_lower_for_closer_poles():
     assert close < 25
 
 
-def test_loop_below_unity_has_no_crossing():
+def test_loop_below_unity_fails():
+    # a latched amplifier shows no loop gain, which must not read as stable
     frequency = np.logspace(3, 9, 50)
-    assert phase_margin(frequency, single_pole_pair(frequency, 0.5, 1e4, 1e7)) == 180.0
+    with pytest.raises(ValueError):
+        phase_margin(frequency, single_pole_pair(frequency, 0.5, 1e4, 1e7))
+
+
+@pytest.mark.parametrize("turn", [0.2, -0.2])
+def test_positive_feedback_has_no_margin(turn):
+    # a negative DC return ratio starts at -180 degrees, from either side of the cut
+    frequency = np.logspace(3, 10, 2000)
+    loop = -single_pole_pair(frequency, 1000.0, 1e4, 1e7) * np.exp(1j * turn)
+    assert np.sign(loop[0].imag) == -np.sign(turn)
+    assert phase_margin(frequency, loop) < 0
+
+
+def test_shifted_phase_keeps_margin():
+    # a whole turn added to the phase leaves the margin as it was
+    frequency = np.logspace(3, 10, 2000)
+    loop = single_pole_pair(frequency, 1000.0, 1e4, 1e7)
+    turned = loop * np.exp(2j * np.pi)
+    assert phase_margin(frequency, turned) == pytest.approx(phase_margin(frequency, loop), abs=1e-6)
 
 
 def test_loop_never_falling_fails():

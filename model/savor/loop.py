@@ -23,16 +23,21 @@ def double_injection(voltage_return, voltage_forward, current_probe):
 def phase_margin(frequency, loop_gain):
     """Phase margin in degrees at the first unity crossing of |T|.
 
-    A loop whose gain never reaches unity has no crossing and gets 180.
+    The phase is counted from the DC side, so a loop whose DC return ratio
+    is negative (positive feedback) starts at -180 degrees and gets a margin
+    of zero or less. A loop that is below unity at the lowest frequency has
+    no gain to judge, which in a feedback amplifier means a dead or latched
+    stage, and raises an error.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise ValueError("frequency must rise through two points or more")
     magnitude_db = 20 * np.log10(np.abs(loop_gain))
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude_db[0] < 0:
-        return 180.0
+        raise ValueError("loop gain is below unity at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * np.ceil((phase[0] - 90) / 360)
     below = np.nonzero(magnitude_db < 0)[0]
     if below.size == 0:
         raise ValueError("loop gain stays above unity over the sweep")
