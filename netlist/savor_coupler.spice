@@ -65,11 +65,42 @@ xrdummy3 port  port  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.92
 xrdummy4 port  port  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.92
 
 * ----------------------------------------------------------------------------
-* Estimated wire loads
+* Ring dummies
 * ----------------------------------------------------------------------------
-* port and ref are routed as a mirrored pair and must keep equal loads.
-cw_rfin  rfin  vss  15f
-cw_port  port  vss  10f
-cw_ref   ref   vss  10f
+* Both heads of every ring unit sit on vss, so the comparison drops them.
+xrring1  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78  $ Ra size, 34 units around the array
+xrring2  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring3  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring4  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring5  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring6  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring7  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring8  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring9  vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring10 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring11 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring12 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring13 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring14 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring15 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring16 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring17 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring18 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring19 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring20 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring21 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring22 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring23 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring24 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring25 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring26 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring27 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring28 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring29 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring30 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring31 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring32 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring33 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
+xrring34 vss   vss   vss  sky130_fd_pr__res_high_po  w=5.73  l=5.78
 
 .ends savor_coupler

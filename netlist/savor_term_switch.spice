@@ -28,11 +28,4 @@ xrterm4 port   mid    vss       sky130_fd_pr__res_high_po  w=5.73  l=0.55
 
 xswitch mid    gate   vss  vss  sky130_fd_pr__nfet_01v8  w=32  l=0.15  nf=8  ad=4.64  as=4.64  pd=34.32  ps=34.32  $ 25 ohm on at tt
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_port  port  vss  5f
-cw_mid   mid   vss  2f
-cw_gate  gate  vss  1f
-
 .ends savor_term_switch

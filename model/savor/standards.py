@@ -48,6 +48,8 @@ def load_standard_gamma(frequency, switch_ohm, switch_delta_farad):
                   + 1j * omega * switch_delta_farad)
     return gamma(1 / admittance)
 
-# admittance that the termination switch adds at port when on, as a
-# capacitance beside its DC resistance (typical, schematic, 2.01 GHz)
-SWITCH_DELTA_FARAD = -18.0e-15
+# Admittance that the termination switch adds at port when on, as a
+# capacitance beside its DC resistance. Taken from the extracted switch at tt
+# with `signoff sim signoff/savor_term_switch.toml term_switch_off --corner tt`
+# (step_ff, at 2.01 GHz). The schematic gave -18.5 fF.
+SWITCH_DELTA_FARAD = -24.7e-15

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+# ============================================================================
+# coupler_wires.py  Bridge arm wire resistance from the coupler geometry
+# ============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import savor_coupler as layout  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Sheet and cut resistance, ohm (the kit's Magic tech file)
+# ----------------------------------------------------------------------------
+# The licon into each head is left out, because the kit's resistor model
+# already holds it in its end resistance.
+SHEET_MET1 = 0.125
+SHEET_MET3 = 0.047
+SHEET_MET4 = 0.047
+CUT_MCON   = 9.3
+CUT_VIA1   = 4.5
+CUT_VIA2   = 3.41
+CUT_VIA3   = 3.41
+
+UNIT_OHM   = {"A": 400.0, "B": 400.0, "R": 408.0}
+ARMS       = {"A": ("rfin", "port"), "B": ("rfin", "ref"), "R": ("ref", "vss")}
+CLASSES    = ["head cuts", "head met1", "straps", "met3 spines", "via3",
+              "met4 rfin spine", "met4 vss rail"]
+SHEETS     = {"head met1": SHEET_MET1, "straps": SHEET_MET3, "met3 spines": SHEET_MET3,
+              "met4 rfin spine": SHEET_MET4, "met4 vss rail": SHEET_MET4}
+
+
+def head_elements(column, kind):
+    """Head to strap connections, one per head and strap of its net."""
+    elements = []
+    for (x0, x1), net in layout.straps_of(column):
+        for row in range(layout.ROWS):
+            for index, (head, head_net) in enumerate(zip(layout.head_spans(kind, row),
+                                                         layout.HEAD_NETS[kind])):
+                if head_net != net:
+                    continue
+                left = max(x0, layout.column_x(column) + 50)
+                right = min(x1, layout.column_x(column) + layout.WIDTH - 50)
+                height = head[1] - head[0]
+                via1 = layout.cut_count(right - left, 150, 320, 85) * layout.cut_count(height, 150, 320, 85)
+                via2 = layout.cut_count(right - left, 200, 400, 85) * layout.cut_count(height, 200, 400, 85)
+                cuts = CUT_MCON / 48 + CUT_VIA1 / via1 + CUT_VIA2 / via2
+                # current fed evenly along the part of the head outside the
+                # strap runs sideways in met1 to the via array
+                width = layout.WIDTH - 100
+                outside = width - (right - left)
+                spread = SHEET_MET1 * outside ** 2 / (3 * width * height)
+                unit_node = ("unit", column, row, index)
+                strap_node = ("strap", column, net, (head[0] + head[1]) // 2)
+                middle = ("head", column, row, index)
+                elements.append((unit_node, middle, spread, "head met1", kind))
+                elements.append((middle, strap_node, cuts, "head cuts", kind))
+    return elements
+
+
+def network():
+    elements = []
+    spine_taps = {"port": [], "ref": [], "rfin": [], "vss": []}
+    port_y = sum(layout.SPINE_BOTTOM) // 2
+    junction_y = {"port": port_y, "ref": layout.rotate_y(port_y),
+                  "rfin": layout.CENTRE_Y, "vss": sum(layout.RAIL_BOTTOM) // 2}
+
+    for column, kind in enumerate(layout.COLUMNS):
+        if kind == "D":
+            continue
+        for row in range(layout.ROWS):
+            elements.append((("unit", column, row, 0), ("unit", column, row, 1),
+                             UNIT_OHM[kind], "units", kind))
+        elements += head_elements(column, kind)
+
+        for (x0, x1), net in layout.straps_of(column):
+            ys = sorted({node[3] for node in (e[1] for e in elements)
+                         if node[0] == "strap" and node[1] == column and node[2] == net}
+                        | {junction_y[net]})
+            doubled = layout.doubled_spans(column, net)
+            for low, high in zip(ys, ys[1:]):
+                # met4 laid over a strap runs in parallel with it
+                squares = (high - low) / (x1 - x0)
+                for left, y0, right, y1 in doubled:
+                    covered = max(0, min(high, y1) - max(low, y0))
+                    squares -= covered / (x1 - x0) - covered / (x1 - x0 + right - left)
+                elements.append((("strap", column, net, low), ("strap", column, net, high),
+                                 SHEET_MET3 * squares, "straps", kind))
+            tap = ("strap", column, net, junction_y[net])
+            # the vss met4 over an Rref strap joins the rail itself
+            if net == "rfin" or (net == "vss" and not doubled):
+                overlap = layout.RFIN_BAND if net == "rfin" else layout.RAIL_BOTTOM
+                count = layout.cut_count(x1 - x0, 200, 400, 90) * \
+                    layout.cut_count(overlap[1] - overlap[0], 200, 400, 90)
+                via_node = ("via3", column, net)
+                elements.append((tap, via_node, CUT_VIA3 / count, "via3", kind))
+                tap = via_node
+            spine_taps[net].append(((x0 + x1) // 2, tap, kind))
+
+    spine_width = {"port": (layout.SPINE, SHEET_MET3, "met3 spines"),
+                   "ref": (layout.SPINE, SHEET_MET3, "met3 spines"),
+                   "rfin": (layout.RFIN_SPINE, SHEET_MET4, "met4 rfin spine"),
+                   "vss": (layout.RAIL, SHEET_MET4, "met4 vss rail")}
+    plate = layout.rail_plate()
+    for net, taps in spine_taps.items():
+        width, sheet, name = spine_width[net]
+        points = sorted({x for x, _, _ in taps} | {layout.CENTRE_X})
+        for low, high in zip(points, points[1:]):
+            squares = (high - low) / width
+            if net == "vss":
+                # the plate over the port dummies deepens the rail
+                inside = max(0, min(high, plate[2]) - max(low, plate[0]))
+                squares -= inside / width - inside / (width + plate[3] - plate[1])
+            elements.append((("spine", net, low), ("spine", net, high),
+                             sheet * squares, name, "all"))
+        for x, node, kind in taps:
+            elements.append((node, ("spine", net, x), 1e-6, "link", kind))
+    pins = {net: ("spine", net, layout.CENTRE_X) for net in spine_taps}
+    return elements, pins
+
+
+def solve(elements, injections, grounds, scale=1.0):
+    """Node voltages for current injections, with the given nodes grounded through resistors."""
+    nodes = sorted({e[0] for e in elements} | {e[1] for e in elements}, key=str)
+    index = {node: i for i, node in enumerate(nodes)}
+    conductance = np.eye(len(nodes)) * 1e-9
+    current = np.zeros(len(nodes))
+    for a, b, ohm, name, _ in elements:
+        g = 1 / (ohm if name in ("units", "link") else ohm * scale)
+        i, j = index[a], index[b]
+        conductance[i, i] += g
+        conductance[j, j] += g
+        conductance[i, j] -= g
+        conductance[j, i] -= g
+    for node, ohm in grounds:
+        conductance[index[node], index[node]] += 1 / ohm
+    for node, amps in injections:
+        current[index[node]] += amps
+    voltage = np.linalg.solve(conductance, current)
+    return {node: voltage[index[node]] for node in nodes}
+
+
+def arm(elements, pins, kind):
+    """Wire resistance of one arm by class, from I squared R at 1 A."""
+    start, end = ARMS[kind]
+    own = [e for e in elements if e[4] in (kind, "all")]
+    voltage = solve(own, [(pins[start], 1.0)], [(pins[end], 1e-6)])
+    shares = dict.fromkeys(CLASSES, 0.0)
+    for a, b, ohm, name, _ in own:
+        if name in shares:
+            shares[name] += (voltage[a] - voltage[b]) ** 2 / ohm
+    return shares
+
+
+def bridge(elements, pins, load_ohm, scale):
+    """Differential bridge output for a 1 V, 50 ohm generator."""
+    voltage = solve(elements, [(pins["rfin"], 1 / 50)],
+                    [(pins["rfin"], 50.0), (pins["port"], load_ohm), (pins["vss"], 1e-6)],
+                    scale)
+    return voltage[pins["port"]] - voltage[pins["ref"]]
+
+
+def main():
+    elements, pins = network()
+
+    print(f"{'class, mohm':<18}" + "".join(f"{a + ' to ' + b:>15}" for a, b in ARMS.values()))
+    totals = {}
+    for kind in ARMS:
+        totals[kind] = arm(elements, pins, kind)
+    for name in CLASSES:
+        print(f"{name:<18}" + "".join(f"{1e3 * totals[k][name]:>15.1f}" for k in ARMS))
+    wire = {kind: sum(totals[kind].values()) for kind in ARMS}
+    print(f"{'total':<18}" + "".join(f"{1e3 * wire[k]:>15.1f}" for k in ARMS))
+    print()
+    print(f"{'class, squares':<18}" + "".join(f"{a + ' to ' + b:>15}" for a, b in ARMS.values()))
+    for name, sheet in SHEETS.items():
+        print(f"{name:<18}" + "".join(f"{totals[k][name] / sheet:>15.2f}" for k in ARMS))
+    print()
+
+    def balance(scale):
+        low = bridge(elements, pins, 50.0, scale)
+        high = bridge(elements, pins, 51.0, scale)
+        return 50.0 - low / (high - low)
+
+    # The ideal bridge keeps its wires at a thousandth rather than zero, because
+    # zero-ohm branches beside the 400 ohm units leave the matrix ill conditioned.
+    short = bridge(elements, pins, 1e-6, 1.0)
+    error = bridge(elements, pins, 50.0, 1.0) - bridge(elements, pins, 50.0, 1e-3)
+    print(f"arm_imbalance_mohm = {round(1e3 * (wire['A'] - wire['B']), 1) + 0.0:.1f}")
+    print(f"balance_shift_mohm = {1e3 * (balance(1.0) - balance(1e-3)):.1f}")
+    print(f"directivity_error_db = {20 * math.log10(abs(error / short)):.1f}")
+
+
+if __name__ == "__main__":
+    main()
