@@ -56,10 +56,11 @@ pictures: layout
 # Design checks outside the rows
 # ----------------------------------------------------------------------------
 
-# buffer headroom, Vds - Vdsat of every device
+# buffer headroom, Vds - Vdsat of every device, on the schematic because the
+# extracted buffer renames its devices finger by finger
 dc:
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) buffer_dc --corner $$corner --samples 0 || exit 1; \
+	  signoff sim $(CONFIG) buffer_dc --corner $$corner --samples 0 --schematic || exit 1; \
 	done
 
 # crossed corners, each block's shortest bench, then chain and compression at

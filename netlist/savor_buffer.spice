@@ -70,8 +70,11 @@ xrloadn2    vdd  loadn  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.57
 * ----------------------------------------------------------------------------
 * Output coupling
 * ----------------------------------------------------------------------------
-xcoupleoutp  loadp  outp  sky130_fd_pr__cap_mim_m3_1  w=38.7  l=38.7  $ 3 pF
-xcoupleoutn  loadn  outn  sky130_fd_pr__cap_mim_m3_1  w=38.7  l=38.7
+* 3 pF a side as two units, since the kit's MIM stops at 30 um
+xcoupleoutp1  loadp  outp  sky130_fd_pr__cap_mim_m3_1  w=27.4  l=27.4  $ 1.5 pF each
+xcoupleoutp2  loadp  outp  sky130_fd_pr__cap_mim_m3_1  w=27.4  l=27.4
+xcoupleoutn1  loadn  outn  sky130_fd_pr__cap_mim_m3_1  w=27.4  l=27.4
+xcoupleoutn2  loadn  outn  sky130_fd_pr__cap_mim_m3_1  w=27.4  l=27.4
 
 * ----------------------------------------------------------------------------
 * Bias decoupling
@@ -80,19 +83,5 @@ xdecapgate     vss  gbias     vss  vss  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=
 xdecapcascode  vss  cbias     vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=10  ad=5.8  as=5.8  pd=40.6  ps=40.6  $ cascode gates at RF ground
 xdecaptail     vss  tailref   vss  vss  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.6  ps=20.6
 xdecapdrain    vss  drainref  vss  vss  sky130_fd_pr__nfet_01v8  w=10  l=10  ad=2.9  as=2.9  pd=20.6  ps=20.6
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-cw_inp     inp     vss  15f
-cw_inn     inn     vss  15f
-cw_gatep   gatep   vss  5f
-cw_gaten   gaten   vss  5f
-cw_drainp  drainp  vss  5f
-cw_drainn  drainn  vss  5f
-cw_loadp   loadp   vss  10f
-cw_loadn   loadn   vss  10f
-cw_outp    outp    vss  20f
-cw_outn    outn    vss  20f
 
 .ends savor_buffer
