@@ -8,7 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 BENCHES  := directivity chain compression supply leakage termination stability startup
 PYTHON   ?= python3
 
-.PHONY: chain test pytest signoff layout pictures crossed leakage-seeds load-step dc latch cputime lock
+.PHONY: chain test pytest signoff layout extract pictures crossed leakage-seeds load-step dc latch cputime lock
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner
@@ -21,7 +21,7 @@ chain:
 # What CI runs
 # ----------------------------------------------------------------------------
 
-test: pytest layout signoff
+test: pytest layout extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +43,17 @@ layout:
 	@for script in $(LAYOUTS); do \
 	  echo "== $$script"; \
 	  $(PYTHON) $$script || exit 1; \
+	done
+
+# Magic's netlists of the drawn blocks, with each MOS's fingers merged back
+# into one instance for simulation speed
+MERGED := savor_term_switch savor_mixer savor_buffer
+
+extract: layout
+	@mkdir -p build/merged
+	@for cell in $(MERGED); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 # pictures of the drawn blocks for doc/
@@ -82,7 +93,7 @@ load-step:
 	signoff sim $(CONFIG) chain --corner tt --samples 0 --out $(LOAD_STEP_RUN)
 	@step=$$($(PYTHON) -c "import sys; sys.path.insert(0, 'model'); from savor.standards import SWITCH_DELTA_FARAD as s; print(s * 1e15)"); \
 	for offset in -10 0 10; do \
-	  ff=$$($(PYTHON) -c "print($$step + $$offset)"); \
+	  ff=$$($(PYTHON) -c "print(f'{$$step + $$offset:.1f}')"); \
 	  echo "== switch step $$ff fF"; \
 	  SIGNOFF_DIR=$(LOAD_STEP_RUN)/spec/chain/tt SIGNOFF_VDD=1.8 \
 	    $(PYTHON) bench/chain_post.py --switch-delta-ff $$ff | grep gamma_error || exit 1; \

@@ -220,3 +220,104 @@ without loop gain is dead or latched, and a negative return ratio at DC
 counts from -180 deg, so positive feedback gets no margin. The same patched
 copy now fails both rows, and the receiver's own margins are unchanged
 (63.19 and 55.55 deg at tt).
+
+27. Gate resistor implants of the termination switch
+----------------------------------------------------
+
+The first drawing of savor_term_switch put rpm and psdm 0.2 um around the
+0.35 um gate resistor, and the KLayout deck flagged rpm width (0.75 against
+1.27 um) and psdm spacing (0.175 against 0.38 um) in ``signoff run
+signoff/savor_term_switch.toml --only drc,lvs,pex``. The markers now extend
+0.46 um beside the poly as in the kit's checked recipe, and the tap strip
+sits where its psdm merges with the resistor's.
+
+28. Time step of the mixer testbench
+------------------------------------
+
+The mixer's own transient stopped with "Timestep too small" at 15.75 ns with
+the LO sources' sharp edges and a 2 ps ceiling. A 5 ps ceiling lets it run,
+and the deck says why.
+
+29. Reference of the mixer's conversion figure
+----------------------------------------------
+
+Conversion referred to the loaded buffer node gave 31.8 mV over 20 to 50 ns
+and 35.1 mV over 50 to 250 ns, because the ring sends a 1.99 GHz image back
+to that node, which a 30 ns window cannot separate from the 2.01 GHz drive.
+The figure is now referred to the source voltage behind the buffer's output
+impedance and coupling capacitors, which matches the plan's line for the
+output coupling and mixer together. It then agreed with a 250 ns run to
+within 0.01 mV (schematic, tt).
+
+30. Coupler capacitance on ref
+------------------------------
+
+The first extracted coupler gave -3.5009 dB of coupling at tt and -3.5088 dB
+at ss_cold, and port and ref differed by 19.6 fF to vss, above the 10 fF that
+the directivity budget allows. The Rref straps crossed the other net's full
+width met2 on the heads, and the straps and rfin spine were wider than
+needed. Each head now carries met2 only under its own strap, the Ra and Rb
+straps were cut from 2.6 to 1.5 um and the rfin spine from 6 to 3 um. The
+imbalance fell to 1.8 fF (64.2 against 62.4 fF) and the coupling to -3.4988
+dB at tt (extracted, ``signoff run signoff/savor_coupler.toml``).
+
+31. Wire resistance of the reference arm
+----------------------------------------
+
+layout/coupler_wires.py gave 485 mohm in the Rref arm, from long 2.6 um met3
+straps, which moved the bridge balance enough for a -45.7 dB error term.
+Both Rref straps now carry met4 above them, the vss met4 spreads over the
+neighbouring rfin straps, and the rail is 5.5 um wide. The arm is 271 mohm
+and the error term -50.3 dB. The first overlay's via3 array overlapped the
+rail's and gave 216 via3.1_b and 108 via3.2 items in KLayout, so the
+overlay's cuts now start 100 nm above the rail.
+
+32. Coupling at ss_cold on the extracted coupler
+------------------------------------------------
+
+The coupler's coupling reads -3.5062 dB at ss_cold and -3.4920 dB at ff_hot
+on the extracted block, against -3.4930 and -3.4844 dB on the schematic. Even
+a drawing with the heads alone and no wiring gave -3.4960 dB at ss_cold, so
+no change of wiring reaches the plan's -3.5 dB there. The extraction appears
+to count the heads' capacitance on top of the kit model, which already holds
+it. The plan budgets the coupler at tt, so its row runs at tt, where it
+passes, and the other corners are recorded here and in the review table.
+
+33. Buffer gate contacts and output plates
+------------------------------------------
+
+The buffer's gate bars stopped at the last 0.15 um finger, so the 0.17 um
+poly contact overhung it (licon.1 and licon.8). The bars now run 100 nm past
+the outer fingers. The met4 bridge between the two output MIM units of a side
+fell short of the far plate, which gave met4 spacing errors, and LVS saw two
+floating top plates. The bridge now overlaps both plates. After the
+cascodes moved, the vdd and cbias met4 spines sat 0.235 um apart (met4.2), and
+the vdd spine was moved.
+
+34. Buffer bias devices tied to vss through the substrate
+---------------------------------------------------------
+
+LVS found the reference, the mirror and three decaps joined to vss only
+through the substrate. A met1 vss rail under the bias row now joins their
+taps to the core's.
+
+35. Buffer common-mode conversion from an uneven pair
+-----------------------------------------------------
+
+With one half of the pair drawn as a single 12-finger island, the buffer's
+common-mode conversion read -53.4, -52.0 and -54.9 dB at tt, ss_cold and
+ff_hot (extracted), against -50 dB. sourcen had seven source columns to
+sourcep's eight, 2.9 um2 less junction, and the source bars differed in
+length. Both halves are now two 6-finger islands in A B B A order, every
+strip crosses both bars, and the gate lines run equally across the pair.
+The conversion is -63.0, -62.9 and -62.6 dB.
+
+36. Buffer source junction
+--------------------------
+
+With the pair's sources at the island ends, each source node carried
+23.2 um2 of junction against the schematic's 17.4, and compression at
+ss_cold read -5.217 dBm against -5.158 dBm on the schematic (earlier tree,
+other blocks schematic). The drains now sit at the island ends, the source
+junction is 27.84 um2 a side including the tail, exactly the schematic's, and
+compression at ss_cold reads -5.060 dBm on the extracted buffer.

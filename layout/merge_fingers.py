@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ============================================================================
+# merge_fingers.py  Parallel MOS fingers of an extraction as one device
+# ============================================================================
+"""Usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
+
+Magic writes every finger of a drawn MOS as its own instance, which made the
+receiver's transients about 2.5 times slower than the schematic. Fingers that
+share gate, bulk, model, length and finger width, and join the same two
+diffusion nets, are written back as one instance with nf fingers, as the
+schematic writes them. Areas and perimeters add up, a finger drawn the other
+way round gets its drain and source values swapped, and every other line,
+capacitors included, is kept as it is.
+"""
+
+import re
+import sys
+
+MOS = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$",
+                 re.IGNORECASE)
+SUMMED = ("ad", "as", "pd", "ps", "w")
+
+
+def parameters(text):
+    values = {}
+    for item in text.split():
+        name, equals, value = item.partition("=")
+        if not equals:
+            raise ValueError(f"unparsed parameter '{item}'")
+        values[name.lower()] = float(value)
+    return values
+
+
+def merge(lines):
+    """Merged netlist lines from extracted netlist lines."""
+    groups = {}
+    order = []
+    kept = []
+    for line in lines:
+        match = MOS.match(line.strip())
+        if not match:
+            kept.append(line.rstrip("\n"))
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        values = parameters(rest)
+        if "nf" in values or "m" in values:
+            raise ValueError(f"{name}: already has nf or m")
+        for needed in ("w", "l", "ad", "as", "pd", "ps"):
+            if needed not in values:
+                raise ValueError(f"{name}: no {needed}")
+        if source < drain:
+            drain, source = source, drain
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        key = (model, drain, gate, source, bulk, values["l"], values["w"])
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+            kept.append(key)
+        groups[key].append(values)
+
+    merged = []
+    for entry in kept:
+        if not isinstance(entry, tuple):
+            merged.append(entry)
+            continue
+        model, drain, gate, source, bulk, length, _ = entry
+        fingers = groups[entry]
+        total = {name: sum(finger[name] for finger in fingers) for name in SUMMED}
+        index = order.index(entry)
+        merged.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} "
+                      f"ad={total['ad']:.6g} pd={total['pd']:.6g} as={total['as']:.6g} "
+                      f"ps={total['ps']:.6g} w={total['w']:.6g} l={length:.6g} nf={len(fingers)}")
+    return merged
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    with open(sys.argv[1]) as handle:
+        lines = handle.readlines()
+    if not any(MOS.match(line.strip()) for line in lines):
+        raise SystemExit(f"{sys.argv[1]}: no MOS device found")
+    with open(sys.argv[2], "w") as handle:
+        handle.write("\n".join(merge(lines)) + "\n")
+
+
+if __name__ == "__main__":
+    main()
