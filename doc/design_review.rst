@@ -128,7 +128,92 @@ simulation. The first circuit answers them as follows.
      - Waits for the control logic. The rule and its logic bench case are on
        the pending list.
 
-3. Simulation cost
+3. Review of the first circuit
+------------------------------
+
+The first circuit was read as a netlist and as waveforms once it met every
+transistor row on the schematic at the three locked corners. The review found
+the six cases below, which continue the numbering of this table. Each figure
+in the last column names its source and its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - Extraction gives capacitance only, so the wire resistance of the
+       bridge arms never reaches a simulation. 2.5 ohm in one arm would be an
+       error term of -30 dB and take ss_cold directivity from 24.2 to about
+       20.4 dB while the extracted rows still read 24 dB.
+     - hides a loss of margin
+     - Port and ref wiring mirrored on met3 by a turn of 180 deg about the
+       array centre, rfin on a met4 spine fed at its centre, met4 over the
+       Rref straps.
+     - layout/coupler_wires.py, from the drawn geometry: 526 mohm in each of
+       Ra and Rb (no imbalance, by the symmetry) and 271 mohm in the Rref
+       arm. The balance moves from 51.0 to 51.29 ohm, an error term of
+       -50.3 dB relative to the short. Added in phase, it would give about
+       37.4 dB at tt, 23.8 dB at ss_cold and 25.6 dB at ff_hot, where it
+       helps, against the extracted 39.15, 24.11 and 25.14 dB (CI run of
+       commit 7e3f136). A trial extraction with wire resistance
+       (parasitics = "rc", outside the project's configurations) moved the
+       balance by 0.63 ohm and gave 35.56 dB at tt. Its extra 0.34 ohm looks
+       like the head contacts counted on top of the kit model, which holds
+       them, so it was not adopted.
+   * - 13
+     - The load standard's on-off capacitance step (-18 fF) came from the
+       typical schematic, and a drawn switch has another step.
+     - degrades the function in use
+     - The step is -24.7 fF, from the extracted switch at tt (``signoff sim
+       signoff/savor_term_switch.toml term_switch_off --corner tt``), and the
+       constant names that run. The schematic gave -18.5 fF.
+     - Rows function_typ and function. ``make load-step`` (the chain at tt,
+       four blocks extracted) gave a corrected error of 0.00032 at -24.7 fF,
+       0.00077 at -34.7 fF and 0.00094 at -14.7 fF, all far inside 0.02.
+   * - 14
+     - The whole receiver was shown at 2.01 GHz only, while it must measure
+       from 0.1 GHz.
+     - untested operating range
+     - The chain at 0.11 GHz stimulus and a 0.1 GHz LO (bench chain_low),
+       with the IF fit rejecting the LO and stimulus tones.
+     - Row function_low_band of savor_cases at tt, ss_cold and ff_hot:
+       0.00194, 0.00240 and 0.00116 (four blocks extracted, CI run).
+   * - 15
+     - LO leakage read -108.6 dBm because the schematic is symmetric, and no
+       mismatch sample ran on this row.
+     - unverified margin
+     - Five fixed seeds of the leakage bench at tt, run once outside CI.
+       The top level is not drawn, so wiring coupling between blocks is in
+       no figure.
+     - ``make leakage-seeds`` on the first circuit's schematic: worst
+       -107.05 dBm over five seeds. doc/crossed_corners.rst keeps the run.
+   * - 16
+     - Compression had 0.9 dB of margin at ss_cold, and capacitance on the
+       buffer's source nodes is what moved it before.
+     - thin margin
+     - The pair's drains sit at the island ends, so each source carries the
+       schematic's 27.84 um2 of junction with the tail. Extracted wiring
+       capacitance to vss is 17.0 fF on sourcep and sourcen (45.8 fF in all,
+       19.8 fF of it to drainp) and 6.5 fF on centre.
+     - Row compression on the extracted buffer: -5.033 dBm at ss_cold
+       (CI run of commit 7e3f136), against -5.13 dBm with the buffer still
+       schematic and the other three blocks extracted.
+   * - 17
+     - CI took 123 CPU minutes, and extraction and new rows could pass 200,
+       which on two cores would overrun CI's 120 minutes.
+     - would stop landings
+     - .ci/run prints its CPU time beside its wall time. The extracted
+       netlists are simulated with each MOS's fingers merged back into one
+       instance, which halved their cost (failure note 37).
+     - The CI run of commit 7e3f136 in a clean clone: 1608 s of wall time
+       and 107 CPU minutes on 8 cores.
+
+4. Simulation cost
 ------------------
 
 The CPU time of each bench at tt is listed below. It was taken with
@@ -138,6 +223,14 @@ schematic before the mixer's hold level got its own divider. The whole of
 .ci/run, with both configurations, took 1792 s of wall time and 123 CPU
 minutes in a fresh clone on 8 cores. The startup bench at ss_cold is the
 longest single run, at about 12 minutes.
+
+With the four core blocks drawn and simulated extracted, their fingers merged,
+and with the bottom-of-band chain and the four block configurations added,
+.ci/run of commit 7e3f136 took 1608 s of wall time and 107 CPU minutes in a
+clean clone on 8 cores. In that run the longest single runs were startup and
+compression (360 to 400 s of wall time each, all cores busy), the chain took
+about 245 s and each supply seed about 155 s. The table below is from the
+first circuit's schematic and was not taken again.
 
 .. list-table::
    :header-rows: 1

@@ -275,13 +275,13 @@ overlay's cuts now start 100 nm above the rail.
 32. Coupling at ss_cold on the extracted coupler
 ------------------------------------------------
 
-The coupler's coupling reads -3.5062 dB at ss_cold and -3.4920 dB at ff_hot
+The coupler's coupling reads -3.5061 dB at ss_cold and -3.4920 dB at ff_hot
 on the extracted block, against -3.4930 and -3.4844 dB on the schematic. Even
 a drawing with the heads alone and no wiring gave -3.4960 dB at ss_cold, so
 no change of wiring reaches the plan's -3.5 dB there. The extraction appears
 to count the heads' capacitance on top of the kit model, which already holds
 it. The plan budgets the coupler at tt, so its row runs at tt, where it
-passes, and the other corners are recorded here and in the review table.
+passes, and the other corners are recorded here and in the pending list.
 
 33. Buffer gate contacts and output plates
 ------------------------------------------
@@ -321,3 +321,15 @@ ss_cold read -5.217 dBm against -5.158 dBm on the schematic (earlier tree,
 other blocks schematic). The drains now sit at the island ends, the source
 junction is 27.84 um2 a side including the tail, exactly the schematic's, and
 compression at ss_cold reads -5.060 dBm on the extracted buffer.
+
+37. Simulation time of the extracted receiver
+---------------------------------------------
+
+With the four blocks extracted, a CI run on 8 cores was still inside
+savor.toml after 28 minutes, and single runs took about 2.5 times their
+schematic time (compression at tt 1030 s, a supply seed 470 s). Magic
+writes every finger of a drawn MOS as its own instance, so the buffer alone
+went from 12 MOS instances to 126. ``make extract`` now merges parallel
+fingers back into one instance with nf, summing their areas and perimeters,
+and the receiver's configurations sign off on that netlist. The leakage bench
+at tt took 53 s of CPU against 119 s and read -108.91 against -108.85 dBm.

@@ -7,37 +7,12 @@ from pathlib import Path
 
 import gdstk
 
+from layers import (NWELL, DIFF, TAP, POLY, POLYRES, LICON, LI, MCON, MET1, VIA1, MET2,
+                    VIA2, MET3, VIA3, MET4, CAPM, RPM, NSDM, PSDM, NPC, LVTN, PIN,
+                    TEXT)
+
 CELL = "savor_buffer"
 OUTPUT = Path("build/gds") / f"{CELL}.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-NWELL   = (64, 20)
-DIFF    = (65, 20)
-TAP     = (65, 44)
-POLY    = (66, 20)
-POLYRES = (66, 13)
-LICON   = (66, 44)
-LI      = (67, 20)
-MCON    = (67, 44)
-MET1    = (68, 20)
-VIA1    = (68, 44)
-MET2    = (69, 20)
-VIA2    = (69, 44)
-MET3    = (70, 20)
-VIA3    = (70, 44)
-MET4    = (71, 20)
-CAPM    = (89, 44)
-RPM     = (86, 20)
-NSDM    = (93, 44)
-PSDM    = (94, 20)
-NPC     = (95, 20)
-LVTN    = (125, 44)
-
-PIN  = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # ----------------------------------------------------------------------------
 # Placement, in nm

@@ -7,26 +7,8 @@ import os
 
 import gdstk
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-TAP      = (65, 44)
-POLY     = (66, 20)
-POLY_RES = (66, 13)
-LICON    = (66, 44)
-LI       = (67, 20)
-MCON     = (67, 44)
-MET1     = (68, 20)
-VIA1     = (68, 44)
-MET2     = (69, 20)
-VIA2     = (69, 44)
-MET3     = (70, 20)
-VIA3     = (70, 44)
-MET4     = (71, 20)
-RPM      = (86, 20)
-PSDM     = (94, 20)
-NPC      = (95, 20)
-PIN      = {MET1: (68, 16), MET3: (70, 16), MET4: (71, 16)}
+from layers import (TAP, POLY, POLYRES, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3,
+                    VIA3, MET4, RPM, PSDM, NPC, PIN)
 
 # ----------------------------------------------------------------------------
 # Geometry, integer nm
@@ -183,7 +165,7 @@ def main():
         bottom = yc - length // 2
         top = yc + length // 2
         box(POLY, x0, bottom - HEAD, x0 + WIDTH, top + HEAD)
-        box(POLY_RES, x0, bottom, x0 + WIDTH, top)
+        box(POLYRES, x0, bottom, x0 + WIDTH, top)
         box(NPC, x0 - 95, bottom - HEAD - 95, x0 + WIDTH + 95, top + HEAD + 95)
         for head_low in (bottom - 2000, top):
             for k in range(8):

@@ -7,35 +7,13 @@ from pathlib import Path
 
 import gdstk
 
+from drawing import Drawing, spread
+from layers import (DIFF, POLY, POLYRES, LICON, LI, MCON, MET1, MET1PIN, VIA1,
+                    MET2, MET2PIN, VIA2, MET3, MET3PIN, VIA3, MET4, RPM, CAPM, NSDM,
+                    PSDM, NPC)
+
 CELL = "savor_mixer"
 OUTPUT = Path("build/gds") / f"{CELL}.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-DIFF    = (65, 20)
-TAP     = (65, 44)
-POLY    = (66, 20)
-POLYRES = (66, 13)
-LICON   = (66, 44)
-LI      = (67, 20)
-MCON    = (67, 44)
-MET1    = (68, 20)
-MET1PIN = (68, 16)
-VIA1    = (68, 44)
-MET2    = (69, 20)
-MET2PIN = (69, 16)
-VIA2    = (69, 44)
-MET3    = (70, 20)
-MET3PIN = (70, 16)
-VIA3    = (70, 44)
-MET4    = (71, 20)
-RPM     = (86, 20)
-CAPM    = (89, 44)
-NSDM    = (93, 44)
-PSDM    = (94, 20)
-NPC     = (95, 20)
 
 # ----------------------------------------------------------------------------
 # Placement, in nm
@@ -64,55 +42,11 @@ BLEED_Y      = -21000
 BLEED_LENGTH = 30000
 
 cell = gdstk.Cell(CELL)
-
-
-def box(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def pin(name, layer, x0, y0, x1, y1):
-    box(layer, x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, ((x0 + x1) / 2000, (y0 + y1) / 2000),
-                         layer=layer[0], texttype=layer[1]))
-
-
-def spread(start, stop, size, pitch):
-    """Cut positions of a given size and pitch, centred in [start, stop]."""
-    count = (stop - start - size) // pitch + 1
-    used = size + (count - 1) * pitch
-    first = start + (stop - start - used) // 2
-    first -= first % 5
-    return [first + index * pitch for index in range(count)]
-
-
-def contact_column(x, y0, y1, met1_y0, met1_y1, wide=False):
-    """Licons, li, mcons and met1 over diffusion from y0 to y1."""
-    licons = spread(y0 + 60, y1 - 60, 170, 340)
-    for y in licons:
-        box(LICON, x, y, x + 170, y + 170)
-    li_y0, li_y1 = licons[0] - 100, licons[-1] + 270
-    box(LI, x, li_y0, x + 170, li_y1)
-    for y in spread(li_y0 + 20, li_y1 - 20, 170, 360):
-        box(MCON, x, y, x + 170, y + 170)
-    if wide:
-        box(MET1, x - 60, met1_y0, x + 230, met1_y1)
-    else:
-        box(MET1, x - 30, met1_y0, x + 200, met1_y1)
-
-
-def tap_strip(x0, y0, x1, y1):
-    """Vertical p-tap with one licon column."""
-    box(TAP, x0, y0, x1, y1)
-    box(PSDM, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
-    column = (x0 + x1) // 2 - 85
-    column -= column % 5
-    for y in spread(y0 + 120, y1 - 120, 170, 340):
-        box(LICON, column, y, column + 170, y + 170)
-    box(LI, column - 120, y0, column + 290, y1)
-    for y in spread(y0 + 120, y1 - 120, 170, 360):
-        box(MCON, column, y, column + 170, y + 170)
-    box(MET1, x0, y0, x1, y1)
+drawing = Drawing(cell)
+box = drawing.box
+contact_column = drawing.contact_column
+tap_strip = drawing.tap_strip
+pin = drawing.pin
 
 
 def resistor(x, y, width, length):

@@ -7,27 +7,12 @@ from pathlib import Path
 
 import gdstk
 
+from drawing import Drawing
+from layers import (NWELL, DIFF, TAP, POLY, POLYRES, LICON, LI, MCON, MET1, MET1PIN,
+                    RPM, NSDM, PSDM, NPC)
+
 CELL = "savor_term_switch"
 OUTPUT = Path("build/gds") / f"{CELL}.gds"
-
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-
-NWELL   = (64, 20)
-DIFF    = (65, 20)
-TAP     = (65, 44)
-POLY    = (66, 20)
-POLYRES = (66, 13)
-LICON   = (66, 44)
-LI      = (67, 20)
-MCON    = (67, 44)
-MET1    = (68, 20)
-MET1PIN = (68, 16)
-RPM     = (86, 20)
-NSDM    = (93, 44)
-PSDM    = (94, 20)
-NPC     = (95, 20)
 
 # ----------------------------------------------------------------------------
 # Placement, in nm
@@ -48,51 +33,14 @@ LEFT_EDGE      = -1500
 RIGHT_EDGE     = 20700
 
 cell = gdstk.Cell(CELL)
-
-
-def box(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                             layer=layer[0], datatype=layer[1]))
+drawing = Drawing(cell)
+box = drawing.box
+contact_column = drawing.contact_column
+tap_strip = drawing.tap_strip
 
 
 def pin(name, x0, y0, x1, y1):
-    box(MET1PIN, x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, ((x0 + x1) / 2000, (y0 + y1) / 2000),
-                         layer=MET1PIN[0], texttype=MET1PIN[1]))
-
-
-def spread(start, stop, size, pitch):
-    """Cut positions of a given size and pitch, centred in [start, stop]."""
-    count = (stop - start - size) // pitch + 1
-    used = size + (count - 1) * pitch
-    first = start + (stop - start - used) // 2
-    first -= first % 5
-    return [first + index * pitch for index in range(count)]
-
-
-def contact_column(x, y0, y1, met1_y0, met1_y1):
-    """Licons, li, mcons and met1 over diffusion from y0 to y1."""
-    licons = spread(y0 + 60, y1 - 60, 170, 340)
-    for y in licons:
-        box(LICON, x, y, x + 170, y + 170)
-    li_y0, li_y1 = licons[0] - 100, licons[-1] + 270
-    box(LI, x, li_y0, x + 170, li_y1)
-    for y in spread(li_y0 + 20, li_y1 - 20, 170, 360):
-        box(MCON, x, y, x + 170, y + 170)
-    box(MET1, x - 30, met1_y0, x + 200, met1_y1)
-
-
-def tap_strip(x0, y0, x1, y1):
-    box(TAP, x0, y0, x1, y1)
-    box(PSDM, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
-    row = (y0 + y1) // 2 - 85
-    row -= row % 5
-    for x in spread(x0 + 120, x1 - 120, 170, 340):
-        box(LICON, x, row, x + 170, row + 170)
-    box(LI, x0, row - 120, x1, row + 290)
-    for x in spread(x0 + 120, x1 - 120, 170, 360):
-        box(MCON, x, row, x + 170, row + 170)
-    box(MET1, x0, y0, x1, y1)
+    drawing.pin(name, MET1PIN, x0, y0, x1, y1)
 
 
 def resistor(x, y, width, length, horizontal=False):

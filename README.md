@@ -55,61 +55,124 @@ The top cell savor_rx (netlist/savor_rx.spice) has the following pins.
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit, the value
-at the typical corner, and the worst value over the signed-off corners
-(tt, ss_cold, ff_hot) with the corner that gives it. Every figure comes from
-the schematic, with junction areas and estimated wire loads, and was made by
-one `signoff run signoff/savor.toml` of commit d0ebfef, run by .ci/run in a
-fresh clone. No block is drawn yet, so no figure is extracted. The mismatch
-rows use fixed seeds. LO leakage reads this low because the schematic has no
-substrate or wiring coupling, so it will rise once the mixer is drawn.
+The termination switch, coupler, mixer and buffer are drawn (section 3), and
+every row below that involves them simulates their extracted layout: Magic's
+capacitance-only netlist, with the fingers of each MOS merged back into one
+instance (`make extract`). The LO driver, IF amplifier and bias block stay
+schematic, with junction areas and estimated wire loads, so signoff labels a
+receiver row that contains them "on the schematic". The mismatch rows run on
+fixed seeds. Every figure comes from one run of .ci/run of commit 7e3f136 in
+a clean clone (1608 s wall, 107 CPU minutes on 8 cores), except where the
+table names another run.
+
+The table gives each row of the specification with its limit, the value at
+the typical corner, and the worst value over tt, ss_cold and ff_hot with its
+corner.
 
 | Row | Limit | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| Directivity, 0.1 to 2 GHz | at least 20 dB | 39.7 dB | 24.2 dB (ss_cold) | schematic |
-| Directivity, 20 mismatch seeds at tt | at least 20 dB | | 36.3 dB (seed 4) | schematic |
-| Directivity, stretch | at least 25 dB | 39.7 dB | 24.2 dB (ss_cold), missed | schematic |
-| Corrected reflection error, tt (function_typ) | at most 0.02 | 0.00034 | | schematic |
-| Corrected reflection error | at most 0.02 | 0.00034 | 0.00049 (ss_cold) | schematic |
-| Conversion gain at 2 GHz, top code | at least 8 dB | 17.0 dB | 14.9 dB (ff_hot) | schematic |
-| Input 1 dB compression, lowest code | at least -6 dBm | -3.3 dBm | -5.1 dBm (ss_cold, open) | schematic |
-| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -24.8 dB | -24.2 dB (ss_cold, seed 4) | schematic |
-| LO leakage at the test port | at most -45 dBm | -108.6 dBm | -108.6 dBm (tt) | schematic |
-| LO leakage, stretch | at most -55 dBm | -108.6 dBm | -108.6 dBm (tt) | schematic |
-| Termination return loss, on, to 2 GHz | at least 15 dB | 45.4 dB | 29.7 dB (ff_hot) | schematic |
-| Supply power, 2 GHz LO | at most 25 mW | 16.7 mW | | schematic |
-| Differential loop phase margin, every code | at least 45 deg | 63.2 deg | 59.4 deg (ff_hot) | schematic |
-| Common-mode loop phase margin, every code | at least 45 deg | 55.6 deg | 51.5 deg (ff_hot) | schematic |
-| Start-up settling, ramps and late LO | at most 10 us | 0.17 us | 0.44 us (ss_cold) | schematic |
+| Directivity, 0.1 to 2 GHz | at least 20 dB | 39.15 dB | 24.11 dB (ss_cold) | extracted core |
+| Directivity, 20 mismatch seeds at tt | at least 20 dB | | 36.31 dB (seed 20) | extracted core |
+| Directivity, stretch | at least 25 dB | 39.15 dB | 24.11 dB (ss_cold), missed | extracted core |
+| Corrected reflection error, tt (function_typ) | at most 0.02 | 0.00032 | | extracted core |
+| Corrected reflection error | at most 0.02 | 0.00032 | 0.00040 (ss_cold) | extracted core |
+| Conversion gain at 2 GHz, top code | at least 8 dB | 16.64 dB | 14.52 dB (ff_hot) | extracted core |
+| Input 1 dB compression, lowest code | at least -6 dBm | -3.29 dBm | -5.03 dBm (ss_cold, open) | extracted core |
+| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -25.87 dB | -23.79 dB (ss_cold, seed 5) | extracted core |
+| LO leakage at the test port | at most -45 dBm | -108.91 dBm | -108.91 dBm (tt) | extracted core |
+| LO leakage, stretch | at most -55 dBm | -108.91 dBm | -108.91 dBm (tt) | extracted core |
+| Termination return loss, on, to 2 GHz | at least 15 dB | 44.46 dB | 29.68 dB (ff_hot) | extracted |
+| Supply power, 2 GHz LO | at most 25 mW | 16.64 mW | | extracted core |
+| Differential loop phase margin, every code | at least 45 deg | 63.23 deg | 59.50 deg (ff_hot) | extracted core |
+| Common-mode loop phase margin, every code | at least 45 deg | 55.54 deg | 51.46 deg (ff_hot) | extracted core |
+| Start-up settling, ramps and late LO | at most 10 us | 0.18 us | 0.47 us (ss_cold) | extracted core |
 | Model against transistors | at most 1 dB | not built | | |
 | Control logic bench, reset test, flow | as locked | not built | | |
 
-The project's own configuration, signoff/savor_cases.toml, runs the chain and
-start-up benches at slow devices, low resistors, 1.62 V and 85 C, a
-combination that the locked corners leave out. There the corrected reflection error is
-0.00036, the conversion gain 15.4 dB and the start-up settling 0.02 us, from
-the schematic in the same CI run.
+"Extracted core" means the four drawn blocks extracted and the other three
+schematic. The termination row simulates the extracted switch alone. LO
+leakage reads this low because no coupling between blocks is in any netlist:
+the top level is not drawn. Over five fixed mismatch seeds at tt the leakage
+bench gave -107.05 dBm at worst (schematic, `make leakage-seeds`, recorded in
+doc/crossed_corners.rst).
 
-Noise has not been estimated yet. The rows of the model, the control logic and
-its flow have no bench yet and stand in signoff/pending, with every other part
-that is not built.
+The project's own configuration, signoff/savor_cases.toml, adds the rows
+below, from the same CI run.
 
-## 3. Use
+| Row | Limit | tt | Worst (corner) | Source |
+|---|---|---|---|---|
+| Corrected error, 0.11 GHz stimulus, 0.1 GHz LO | at most 0.02 | 0.00194 | 0.00240 (ss_cold) | extracted core |
+| Corrected error, ss, res low, 1.62 V, 85 C | at most 0.02 | | 0.00038 | extracted core |
+| Conversion gain, ss, res low, 1.62 V, 85 C | at least 8 dB | | 15.05 dB | extracted core |
+| Start-up settling, ss, res low, 1.62 V, 85 C | at most 10 us | | 0.02 us | extracted core |
+
+Each drawn block has a configuration of its own, with the three locked
+corners and one row from its budget in the plan, judged on the extracted
+block alone. All four end SIGNOFF PASS in the same CI run.
+
+| Block | Row | Limit | tt | Worst (corner) |
+|---|---|---|---|---|
+| savor_term_switch | Off capacitance at port, 2.01 GHz | at most 60 fF | 41.1 fF | 43.6 fF (ss_cold) |
+| savor_coupler | Coupling at 2 GHz, port shorted | at least -3.5 dB | -3.499 dB | tt only |
+| savor_mixer | Conversion, output coupling and mixer | at least -5 dB | -4.12 dB | -4.45 dB (ff_hot) |
+| savor_buffer | Common mode to differential, 2 GHz | at most -50 dB | -63.0 dB | -62.6 dB (ff_hot) |
+
+The plan budgets the coupler at the typical corner, so its row runs at tt. At
+ss_cold the extracted coupler gives -3.506 dB, and that miss stands in
+signoff/pending with the coupler's match figures.
+
+The receiver also ran outside CI at six crossed corners (supply, temperature
+and passives crossed against the locked pairs) on the first circuit's
+schematic. Every row that ran there was met, with directivity at 20.94 dB
+the thinnest (doc/crossed_corners.rst). Noise has not been estimated yet.
+The rows of the model, the control logic and its flow have no bench yet and
+stand in signoff/pending, with every other part that is not built.
+
+## 3. Layout
+
+The four core blocks are drawn by one gdstk script each in layout/, and
+`make layout` writes their GDS to build/gds. No GDS is committed. The areas
+below are reported by the sign-off run and are not a limit.
+
+| Block | Drawing | Area |
+|---|---|---|
+| savor_term_switch | 8-finger switch, four 5.73 um resistor units, gate resistor and drive | 286 um2 |
+| savor_coupler | 16 Ra, 16 Rb, 8 Rref and 4 port dummies in columns ABBARDRBAAB, inside 34 shorted dummies; port and ref on met3 turned 180 deg about the centre | 5365 um2 |
+| savor_mixer | cross-quad of the four switches, LO on met3 at right angles to the RF straps, mirrored IF on met4 | 1911 um2 |
+| savor_buffer | pair and loads common-centroid, mirrored MIM coupling units, split tails and degeneration, bias row | 15506 um2 |
+
+Pictures of the drawings are in doc/, made by `make pictures`. The top level
+is not drawn. layout/coupler_wires.py estimates the wire resistance of each
+bridge arm from the coupler's geometry, because the extraction gives
+capacitance only.
+
+## 4. Use
 
 `make` runs the chain bench at tt and prints its figures. `make test` runs
-what CI runs: the pytest cases, then `signoff run`, whole, on each
-configuration in signoff/. `make dc` prints Vds - Vdsat of every buffer device
-at each corner, and `make latch` starts the operating point with the IF
-outputs at vdd.
+what CI runs: the pytest cases, the layouts and their extraction, then
+`signoff run`, whole, on each configuration in signoff/. Other targets are
+listed below.
+
+| Target | Runs |
+|---|---|
+| `make layout`, `make extract`, `make pictures` | GDS, merged extracted netlists, PNG pictures |
+| `make crossed` | each block's shortest bench at the six crossed corners, chain and compression at two (outside CI) |
+| `make leakage-seeds` | LO leakage on five fixed mismatch seeds at tt (outside CI) |
+| `make load-step` | the chain at tt, corrected with the load standard's step and with 10 fF either side |
+| `make dc` | Vds - Vdsat of every buffer device at each corner, on the schematic |
+| `make latch` | the operating point started with the IF outputs at vdd |
+| `make cputime` | CPU time of each bench at tt |
 
 The project needs:
 - `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed stands in
   signoff/pending.
-- ngspice, and the SKY130 PDK under $PDK_ROOT (sky130A).
-- Python 3 with numpy and pytest (requirements.txt).
+- ngspice, Magic, netgen and KLayout, and the SKY130 PDK under $PDK_ROOT
+  (sky130A).
+- Python 3 with numpy, pytest and gdstk (requirements.txt), and matplotlib
+  for `make pictures`.
 
-## 4. Repository
+## 5. Repository
 
 The repository is laid out as follows.
 
@@ -117,7 +180,8 @@ The repository is laid out as follows.
 |---|---|
 | netlist | one SPICE file per block, and savor_rx |
 | bench | ngspice decks and their post scripts |
+| layout | gdstk scripts of the drawn blocks, finger merging, wire estimate, pictures |
 | model | phasor extraction and one-port correction (package savor) |
-| signoff | configurations, copies of the locked limits, pending list |
-| tests | pytest cases and their inputs |
-| doc | design review, failure notes |
+| signoff | configurations, copies of the locked limits, pending list; outside/ holds the configurations that CI does not run |
+| tests | pytest cases, their inputs, planted faults |
+| doc | design review, failure notes, crossed corners, layout pictures |
