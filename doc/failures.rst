@@ -6,10 +6,12 @@ SAVOR design failures
 =====================
 
 Each failure met while building the receiver is kept here with its cause and
-its fix. Every figure below comes from the schematic, simulated in ngspice at
-the corner named, either in a block testbench of the cell concerned or in
-``signoff sim`` and ``signoff run`` of signoff/savor.toml where the note says
-so. None comes from a model or an extracted layout.
+its fix. The figures of notes 1 to 26 come from the schematic, simulated in
+ngspice at the corner named, either in a block testbench of the cell
+concerned or in ``signoff sim`` and ``signoff run`` of signoff/savor.toml
+where the note says so. Notes 27 to 37 were met while drawing the core, and
+each says whether its figures come from the extracted layout or the
+schematic. None comes from a model.
 
 1. Buffer stack headroom
 ------------------------
