@@ -79,7 +79,7 @@ dc:
 CROSSED  := signoff/outside/savor_crossed.toml
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives,tt_cold_low_passives,tt_hot_high_passives
 
-crossed:
+crossed: extract
 	signoff sim $(CROSSED) directivity termination stability leakage --corner $(CROSSINGS) -j 4 --out build/crossed/short
 	signoff sim $(CROSSED) chain compression --corner ss_cold_low_passives,ff_hot_low_supply -j 4 --out build/crossed/long
 

@@ -13,7 +13,8 @@ capacitors, and fast devices with 85 C, 1.98 V and low ones. The six corners
 below cross supply, temperature and passives against those pairs inside the
 specified ranges (1.62 to 1.98 V, -40 to 85 C). They are kept in
 signoff/outside/savor_crossed.toml, which CI does not run, and ``make
-crossed`` runs them.
+crossed`` runs them. They were run twice: on the first circuit's schematic
+before the core was drawn, and again on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,8 @@ have the least headroom, and move the passives (slow devices) or the devices'
 temperature (fast devices) away from the locked corner that was worst for
 compression (ss_cold) and for conversion gain (ff_hot).
 
-2. Results
-----------
+2. Results on the schematic
+---------------------------
 
 Every figure below comes from the schematic, with junction areas and estimated
 wire loads and no drawn block, simulated by ``make crossed`` in a clean export
@@ -148,7 +149,90 @@ centred when the resistors and their temperature coefficient move apart. The
 common-mode phase margin at ss_cold_low_passives (46.6 deg) is the other thin
 one.
 
-3. LO leakage over mismatch
+3. Results on the extracted core
+--------------------------------
+
+The same two commands ran again at commit 3659f61, with the configuration
+now simulating the four drawn blocks from their extracted netlists (fingers
+merged, as in signoff/savor.toml) and the LO driver, IF amplifier and bias
+block on the schematic. The run took 8.5 minutes of wall time and 26.8 CPU
+minutes, four runs at a time. No row failed at any crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Directivity (dB, at least 20)
+     - Return loss (dB, at least 15)
+     - DM margin (deg, at least 45)
+     - CM margin (deg, at least 45)
+     - LO leakage (dBm, at most -45)
+   * - ss_cold_high_supply
+     - 24.11
+     - 36.03
+     - 69.13
+     - 61.38
+     - -109.54
+   * - ff_hot_low_supply
+     - 25.14
+     - 40.84
+     - 64.42
+     - 50.59
+     - -112.69
+   * - ss_cold_low_passives
+     - 21.30
+     - 27.16
+     - 60.55
+     - 46.54
+     - -120.51
+   * - ff_hot_high_passives
+     - 20.89
+     - 28.44
+     - 68.40
+     - 60.83
+     - -125.79
+   * - tt_cold_low_passives
+     - 21.40
+     - 20.93
+     - 59.47
+     - 51.06
+     - -115.94
+   * - tt_hot_high_passives
+     - 20.98
+     - 23.42
+     - 67.65
+     - 59.60
+     - -105.86
+
+The chain and compression benches gave the figures below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Corrected error (at most 0.02)
+     - Conversion gain (dB, at least 8)
+     - P1dB, short and open (dBm, at least -6)
+     - Supply power (mW)
+   * - ss_cold_low_passives
+     - 0.00032
+     - 15.54
+     - 3.15 and -4.73
+     - 13.02
+   * - ff_hot_low_supply
+     - 0.00037
+     - 13.56
+     - 3.56 and -4.63
+     - 16.70
+
+Directivity at ff_hot_high_passives is the thinnest figure, 0.89 dB above
+the limit. The extraction carries no wire resistance, and the coupler's
+estimated 0.29 ohm shift of the bridge balance (layout/coupler_wires.py)
+lowers directivity where the resistors run high, by about 0.3 dB at ss_cold,
+so this crossing keeps a margin of roughly 0.6 dB once wiring is counted.
+That is an estimate, not a simulation.
+
+4. LO leakage over mismatch
 ---------------------------
 
 The schematic of the mixer and LO driver is symmetric, so LO leakage at the

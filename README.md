@@ -122,9 +122,11 @@ ss_cold the extracted coupler gives -3.506 dB, and that miss stands in
 signoff/pending with the coupler's match figures.
 
 The receiver also ran outside CI at six crossed corners (supply, temperature
-and passives crossed against the locked pairs) on the first circuit's
-schematic. Every row that ran there was met, with directivity at 20.94 dB
-the thinnest (doc/crossed_corners.rst). Noise has not been estimated yet.
+and passives crossed against the locked pairs), on the first circuit's
+schematic and again on the extracted core (`make crossed`, commit 3659f61).
+Every row that ran there was met, and directivity was the thinnest, at
+20.89 dB with high resistors at 85 C on the extracted core
+(doc/crossed_corners.rst). Noise has not been estimated yet.
 The rows of the model, the control logic and its flow have no bench yet and
 stand in signoff/pending, with every other part that is not built.
 
