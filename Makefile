@@ -14,7 +14,7 @@ PYTHON   ?= python3
 # Chain at the typical corner
 # ----------------------------------------------------------------------------
 
-chain:
+chain: extract
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
@@ -89,7 +89,7 @@ leakage-seeds:
 
 # corrected error of the tt chain for the load standard's step and +-10 fF
 LOAD_STEP_RUN := build/load_step
-load-step:
+load-step: extract
 	signoff sim $(CONFIG) chain --corner tt --samples 0 --out $(LOAD_STEP_RUN)
 	@step=$$($(PYTHON) -c "import sys; sys.path.insert(0, 'model'); from savor.standards import SWITCH_DELTA_FARAD as s; print(s * 1e15)"); \
 	for offset in -10 0 10; do \
@@ -100,13 +100,13 @@ load-step:
 	done
 
 # operating point started with the IF outputs at vdd
-latch:
+latch: extract
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) latch --corner $$corner --samples 0 || exit 1; \
 	done
 
 # CPU time of each bench at tt, one run each
-cputime:
+cputime: extract
 	@for bench in $(BENCHES); do \
 	  /usr/bin/time -f "$$bench %U s user, %e s wall" \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null || exit 1; \
