@@ -34,7 +34,6 @@ def parameters(text):
 def merge(lines):
     """Merged netlist lines from extracted netlist lines."""
     groups = {}
-    order = []
     kept = []
     for line in lines:
         match = MOS.match(line.strip())
@@ -55,11 +54,11 @@ def merge(lines):
         key = (model, drain, gate, source, bulk, values["l"], values["w"])
         if key not in groups:
             groups[key] = []
-            order.append(key)
             kept.append(key)
         groups[key].append(values)
 
     merged = []
+    index = 0
     for entry in kept:
         if not isinstance(entry, tuple):
             merged.append(entry)
@@ -67,10 +66,10 @@ def merge(lines):
         model, drain, gate, source, bulk, length, _ = entry
         fingers = groups[entry]
         total = {name: sum(finger[name] for finger in fingers) for name in SUMMED}
-        index = order.index(entry)
         merged.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} "
                       f"ad={total['ad']:.6g} pd={total['pd']:.6g} as={total['as']:.6g} "
                       f"ps={total['ps']:.6g} w={total['w']:.6g} l={length:.6g} nf={len(fingers)}")
+        index += 1
     return merged
 
 

@@ -2,9 +2,12 @@
 # test_posts.py  Bench post scripts on small known inputs
 # ============================================================================
 
+import numpy as np
 import pytest
 
-from chain_post import logged_value
+from chain_post import chain_figures, logged_value
+from savor import electrode_impedance, gamma, load_standard_gamma, switch_resistance
+from savor.standards import SWITCH_DELTA_FARAD
 
 
 def test_logged_value_read():
@@ -24,12 +27,6 @@ def test_logged_value_missing_repeated_or_garbled_fails(log):
 # ----------------------------------------------------------------------------
 # Chain figures from synthetic waveforms
 # ----------------------------------------------------------------------------
-
-import numpy as np  # noqa: E402
-
-from chain_post import chain_figures  # noqa: E402
-from savor import electrode_impedance, gamma, load_standard_gamma, switch_resistance  # noqa: E402
-from savor.standards import SWITCH_DELTA_FARAD  # noqa: E402
 
 DIRECTIVITY = 0.05 - 0.02j
 SOURCE_MATCH = 0.15 + 0.1j
@@ -55,8 +52,8 @@ def synthetic_runs(rf_hz, lo_hz, incident_volt=0.02, supply_amp=8e-3):
         runs[name] = {"time": time, "v(ifp)": 0.5 + differential / 2, "v(ifn)": 0.5 - differential / 2}
     # a short puts all of the incident wave into current: V = 0, I = 2a/50
     runs["short"]["v(port)"] = np.zeros_like(time)
-    runs["short"]["vshort#branch"] = np.real(2 * incident_volt / 50 * np.exp(2j * np.pi * rf_hz * time))
-    runs["short"]["vshort#branch"] = runs["short"]["vshort#branch"] + 1e-4 * np.cos(2 * np.pi * lo_hz * time)
+    runs["short"]["vshort#branch"] = (np.real(2 * incident_volt / 50 * np.exp(2j * np.pi * rf_hz * time))
+                                      + 1e-4 * np.cos(2 * np.pi * lo_hz * time))
     runs["short"]["vsupply#branch"] = np.full_like(time, -supply_amp)
     return runs
 
