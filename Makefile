@@ -8,7 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 BENCHES  := directivity chain compression supply leakage termination stability startup
 PYTHON   ?= python3
 
-.PHONY: chain test pytest signoff layout extract pictures crossed leakage-seeds load-step dc latch cputime lock
+.PHONY: chain test pytest signoff layout extract rtl logic flow noise plots pictures crossed leakage-seeds load-step dc latch cputime lock
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner
@@ -21,7 +21,7 @@ chain: extract
 # What CI runs
 # ----------------------------------------------------------------------------
 
-test: pytest layout extract signoff
+test: pytest layout extract rtl signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +55,22 @@ extract: layout
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Control logic for the receiver's co-simulation
+# ----------------------------------------------------------------------------
+
+# Icarus image of savor_ctrl that the sequence bench loads through d_cosim
+rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -c rtl/savor_ctrl.f -o build/rtl/savor_ctrl.vvp
+
+# logic bench and reset test, and the OpenROAD flow, as CI runs them
+logic:
+	signoff sim $(CONFIG) logic --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
 
 # pictures of the drawn blocks for doc/
 pictures: layout
@@ -98,6 +114,23 @@ load-step: extract
 	  SIGNOFF_DIR=$(LOAD_STEP_RUN)/spec/chain/tt SIGNOFF_VDD=1.8 \
 	    $(PYTHON) bench/chain_post.py --switch-delta-ff $$ff | grep gamma_error || exit 1; \
 	done
+
+# noise estimate from .noise with the LO parked, in both mixer states
+noise: extract
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/noise
+
+# datasheet plots: directivity from a sign-off run, and the electrode
+# corrected across the band in each corner folder of a model sweep
+SIGNOFF_RUN ?= build/signoff/savor
+SWEEP_RUN   ?= build/model_sweep
+
+plots:
+	$(PYTHON) doc/plots/directivity.py $(SIGNOFF_RUN)
+	@for terms in $$(find $(SWEEP_RUN) -name raw_terms.csv | sort); do \
+	  echo "== $$(dirname $$terms)"; \
+	  $(PYTHON) bench/correct_band.py $$(dirname $$terms) || exit 1; \
+	done
+	$(PYTHON) doc/plots/corrected_electrode.py $(SWEEP_RUN)
 
 # operating point started with the IF outputs at vdd
 latch: extract

@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from savor import (correct, electrode_impedance, error_terms, gamma,  # noqa: E402
-                   load_standard_gamma, read_wrdata, switch_resistance,
+                   read_wrdata, standard_reflections, switch_resistance,
                    tone_phasor)
 from savor.standards import SWITCH_DELTA_FARAD  # noqa: E402
 
@@ -52,10 +52,8 @@ def chain_figures(runs, rfin_off_ohm, rfin_on_ohm, supply_volt, rf_hz, lo_hz,
 
     # load standard from the two DC readings at rfin
     switch_ohm = switch_resistance(rfin_off_ohm, rfin_on_ohm)
-    actual = {"short": -1.0,
-              "air": gamma(electrode_impedance(rf_hz)),
-              "load": load_standard_gamma(rf_hz, switch_ohm, switch_delta_farad)}
-    measured = correct(readings["sample"], error_terms(readings, actual))
+    actual = standard_reflections(rf_hz, rfin_off_ohm, rfin_on_ohm, switch_delta_farad)
+    measured = correct(readings["sample"], error_terms(readings, actual)).item()
     true = gamma(electrode_impedance(rf_hz, sample=True))
 
     return {"incident_dbm": 10 * np.log10(abs(incident) ** 2 / (2 * 50) * 1e3),

@@ -40,6 +40,14 @@ alterparam short_on=0
 reset
 ac dec 40 100meg 2g
 let load_out = v(xrx.bufp) - v(xrx.bufn)
+
+* both curves for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+let short_mag = mag(ac1.short_out)
+let load_mag = mag(load_out)
+wrdata directivity_curves.txt short_mag load_mag
+
 let ratio_db = db(ac1.short_out) - db(load_out)
 let directivity_db = vecmin(ratio_db)
 let coupling_db = vecmin(db(ac1.short_out))

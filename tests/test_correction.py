@@ -2,11 +2,19 @@
 # test_correction.py  One-port correction with synthetic error terms
 # ============================================================================
 
+import subprocess
+import sys
+import warnings
+from pathlib import Path
+
 import numpy as np
 import pytest
+import skrf
 
-from savor import (correct, electrode_impedance, error_terms, gamma,
-                   load_standard_gamma, switch_resistance)
+from correct_band import correct_band, read_raw_terms, read_switch_dc
+from savor import (ErrorTerms, correct, electrode_impedance, error_terms, gamma,
+                   load_standard_gamma, measure, read_touchstone,
+                   standard_reflections, switch_resistance, write_touchstone)
 
 FREQUENCY = 2.01e9
 E00 = 0.12 + 0.05j
@@ -81,3 +89,236 @@ def test_electrode_values():
 def test_load_standard_near_matched():
     # a 50 ohm switch beside a nearly open electrode reads almost matched
     assert abs(load_standard_gamma(100e6, 50.0, 0.0)) < 0.01
+
+
+# ----------------------------------------------------------------------------
+# Across the band, terms that vary with frequency
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+BAND_RUN = ROOT / "tests" / "cases" / "band_run"
+BAND = np.linspace(0.1e9, 2.0e9, 20)
+RFIN_OFF, RFIN_ON = 76.5, 38.0
+
+
+def band_terms(frequency=BAND):
+    x = frequency / 2e9
+    return ErrorTerms(0.04 + 0.03j * x - 0.02 * x ** 2,
+                      0.15 * np.exp(-2j * np.pi * frequency * 0.3e-9) + 0.05,
+                      0.6 * (1 - 0.2 * x) * np.exp(-2j * np.pi * frequency * 1.1e-9))
+
+
+def band_sample(frequency=BAND):
+    return gamma(electrode_impedance(frequency, sample=True))
+
+
+def band_readings(actual, terms):
+    return {name: measure(value, terms) for name, value in actual.items()}
+
+
+def test_band_round_trip():
+    terms = band_terms()
+    actual = standard_reflections(BAND, RFIN_OFF, RFIN_ON)
+    solved = error_terms(band_readings(actual, terms), actual)
+    for name in ErrorTerms._fields:
+        assert np.max(np.abs(getattr(solved, name) - getattr(terms, name))) < 1e-9
+    corrected = correct(measure(band_sample(), terms), solved)
+    assert corrected.shape == BAND.shape
+    assert np.max(np.abs(corrected - band_sample())) < 1e-9
+
+
+def test_forward_model_by_hand():
+    terms = ErrorTerms(np.array([0.1]), np.array([0.5]), np.array([2.0]))
+    # M = 0.1 + 2 * 0.4 / (1 - 0.5 * 0.4)
+    assert measure(0.4, terms)[0] == pytest.approx(1.1)
+    assert correct(1.1, terms)[0] == pytest.approx(0.4)
+
+
+def test_scalar_is_one_point():
+    actual = standards()
+    solved = error_terms({name: reading(value) for name, value in actual.items()}, actual)
+    assert solved.directivity.shape == (1,)
+    assert abs(solved.reflection_tracking[0] - TRACKING) < 1e-9
+
+
+def test_band_swapped_short_and_air_rejected():
+    terms = band_terms()
+    actual = standard_reflections(BAND, RFIN_OFF, RFIN_ON)
+    measured = band_readings(actual, terms)
+    measured["short"], measured["air"] = measured["air"], measured["short"]
+    corrected = correct(measure(band_sample(), terms), error_terms(measured, actual))
+    assert np.min(np.abs(corrected - band_sample())) > 0.1
+
+
+@pytest.mark.parametrize("name", ["short", "air", "load"])
+def test_band_missing_standard_fails(name):
+    actual = standard_reflections(BAND, RFIN_OFF, RFIN_ON)
+    measured = band_readings(actual, band_terms())
+    del measured[name]
+    with pytest.raises(ValueError, match=name):
+        error_terms(measured, actual)
+    del actual[name]
+    with pytest.raises(ValueError, match=name):
+        error_terms(band_readings(actual, band_terms()), actual)
+
+
+@pytest.mark.parametrize("offset", [0.0, 1e-12])
+def test_band_standards_too_close_fail(offset):
+    actual = standard_reflections(BAND, RFIN_OFF, RFIN_ON)
+    actual["load"] = actual["air"] + offset
+    with pytest.raises(ValueError, match="too close"):
+        error_terms(band_readings(actual, band_terms()), actual)
+
+
+def test_band_lengths_differ_fail():
+    actual = standard_reflections(BAND, RFIN_OFF, RFIN_ON)
+    measured = band_readings(actual, band_terms())
+    measured["load"] = measured["load"][:-1]
+    with pytest.raises(ValueError):
+        error_terms(measured, actual)
+
+
+# ----------------------------------------------------------------------------
+# Touchstone files
+# ----------------------------------------------------------------------------
+
+def test_touchstone_read_back_by_scikit_rf(tmp_path):
+    path = tmp_path / "electrode.s1p"
+    write_touchstone(path, BAND, band_sample(), "electrode with sample\nsecond line")
+    text = path.read_text().splitlines()
+    assert text[:3] == ["! electrode with sample", "! second line", "# Hz S RI R 50"]
+    network = skrf.Network(str(path))
+    assert np.allclose(network.f, BAND, rtol=1e-9, atol=0)
+    assert np.max(np.abs(network.s[:, 0, 0] - band_sample())) < 1e-8
+    assert np.allclose(network.z0, 50)
+    frequency, reflection = read_touchstone(path)
+    assert np.allclose(frequency, BAND, rtol=1e-9, atol=0)
+    assert np.max(np.abs(reflection - band_sample())) < 1e-8
+
+
+GARBLED = {"letters": "# Hz S RI R 50\n1e9 abc 0.2\n2e9 0.1 0.2\n",
+           "short_row": "# Hz S RI R 50\n1e9 0.1 0.2\n2e9 0.1\n",
+           "text": "not a network file\n"}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_touchstone_garbled_fails(tmp_path, name):
+    path = tmp_path / "garbled.s1p"
+    path.write_text(GARBLED[name])
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore")
+        with pytest.raises(Exception):
+            skrf.Network(str(path))
+    with pytest.raises(ValueError):
+        read_touchstone(path)
+
+
+@pytest.mark.parametrize("text", ["# Hz S RI R 50\n",
+                                  "1e9 0.1 0.2\n2e9 0.1 0.2\n",
+                                  "# GHz S MA R 50\n1 0.1 0.2\n",
+                                  "# Hz S RI R 50\n2e9 0.1 0.2\n1e9 0.1 0.2\n"])
+def test_own_reader_rejects_what_it_never_writes(tmp_path, text):
+    path = tmp_path / "odd.s1p"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_touchstone(path)
+
+
+def test_touchstone_missing_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        skrf.Network(str(tmp_path / "missing.s1p"))
+    with pytest.raises(FileNotFoundError):
+        read_touchstone(tmp_path / "missing.s1p")
+
+
+def test_touchstone_unequal_arrays_fail(tmp_path):
+    with pytest.raises(ValueError):
+        write_touchstone(tmp_path / "bad.s1p", BAND, band_sample()[:-1])
+
+
+# ----------------------------------------------------------------------------
+# Band correction script
+# ----------------------------------------------------------------------------
+
+def test_case_files_hold_the_band_terms():
+    frequency, terms = read_raw_terms(BAND_RUN / "raw_terms.csv")
+    assert np.allclose(frequency, BAND)
+    for name in ErrorTerms._fields:
+        assert np.max(np.abs(getattr(terms, name) - getattr(band_terms(), name))) < 1e-11
+    assert read_switch_dc(BAND_RUN / "switch_dc.txt") == {"rfin_off_ohm": RFIN_OFF,
+                                                          "rfin_on_ohm": RFIN_ON}
+
+
+def test_correct_band_known_answer():
+    corrected, true = correct_band(BAND, band_terms(), RFIN_OFF, RFIN_ON)
+    assert np.allclose(true, band_sample())
+    assert np.max(np.abs(corrected - true)) < 1e-9
+
+
+def test_correct_band_true_switch_differs():
+    # the correction still assumes the switch that the DC readings imply
+    assumed_ohm = switch_resistance(RFIN_OFF, RFIN_ON)
+    corrected, true = correct_band(BAND, band_terms(), RFIN_OFF, RFIN_ON,
+                                   switch_ohm=assumed_ohm + 5)
+    error = np.abs(corrected - true)
+    assert 1e-3 < np.max(error) < 0.2
+    assert error[-1] > error[0]
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "correct_band.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+def copy_run(tmp_path):
+    for name in ("raw_terms.csv", "switch_dc.txt"):
+        (tmp_path / name).write_text((BAND_RUN / name).read_text())
+    return tmp_path
+
+
+def test_script_writes_touchstone(tmp_path):
+    result = run_script(copy_run(tmp_path))
+    assert result.returncode == 0, result.stderr
+    worst = float(result.stdout.split("worst_gamma_error = ")[1].split()[0])
+    assert worst < 1e-6
+    network = skrf.Network(str(tmp_path / "electrode.s1p"))
+    assert np.allclose(network.f, BAND, rtol=1e-9, atol=0)
+    assert np.max(np.abs(network.s[:, 0, 0] - band_sample())) < 1e-6
+
+
+def test_script_true_switch_lines(tmp_path):
+    copy_run(tmp_path)
+    worst = {}
+    for step_ff in (-24.7, -14.7, -4.7):
+        (tmp_path / "switch_dc.txt").write_text(
+            f"rfin_off_ohm = {RFIN_OFF}\nrfin_on_ohm = {RFIN_ON}\nswitch_delta_ff = {step_ff}\n")
+        result = run_script(tmp_path)
+        assert result.returncode == 0, result.stderr
+        worst[step_ff] = float(result.stdout.split("worst_gamma_error = ")[1].split()[0])
+        assert "worst_frequency_ghz = 2.0000" in result.stdout or step_ff == -24.7
+    assert worst[-24.7] < 1e-6 < worst[-14.7] < worst[-4.7]
+
+
+@pytest.mark.parametrize("name, text", [
+    ("switch_dc.txt", "rfin_off_ohm = 76.5\nrfin_on_ohm = 38\nswitch_volts = 1\n"),
+    ("raw_terms.csv", None),
+    ("switch_dc.txt", None),
+    ("raw_terms.csv", "frequency_hz,directivity_re\n1e8,0.1\n"),
+    ("raw_terms.csv", "frequency_hz,directivity_re,directivity_im,source_match_re,"
+                      "source_match_im,reflection_tracking_re,reflection_tracking_im\n"
+                      "1e8,0.1,0.0,0.1,0.0,x,0.0\n"),
+    ("raw_terms.csv", "frequency_hz,directivity_re,directivity_im,source_match_re,"
+                      "source_match_im,reflection_tracking_re,reflection_tracking_im\n"),
+    ("switch_dc.txt", "rfin_off_ohm = 76.5\n"),
+    ("switch_dc.txt", "rfin_off_ohm = 76.5\nrfin_on_ohm = abc\n"),
+    ("switch_dc.txt", "rfin_off_ohm = 76.5\nrfin_on_ohm = 38\nrfin_on_ohm = 39\n"),
+    ("switch_dc.txt", "rfin_off_ohm = 38\nrfin_on_ohm = 76.5\n")])
+def test_script_missing_or_garbled_input_fails(tmp_path, name, text):
+    copy_run(tmp_path)
+    if text is None:
+        (tmp_path / name).unlink()
+    else:
+        (tmp_path / name).write_text(text)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert not (tmp_path / "electrode.s1p").exists()

@@ -1,0 +1,2 @@
++timescale+1ns/1ps
+rtl/savor_ctrl.sv
