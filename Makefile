@@ -8,7 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 BENCHES  := directivity chain compression supply leakage termination stability startup
 PYTHON   ?= python3
 
-.PHONY: chain test pytest signoff layout extract rtl logic flow noise plots pictures crossed leakage-seeds load-step dc latch cputime lock
+.PHONY: chain test pytest signoff layout extract rtl logic flow noise model-sweep plots pictures crossed leakage-seeds load-step dc latch cputime lock
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner
@@ -26,11 +26,22 @@ test: pytest layout extract rtl signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The receiver's configuration runs beside the others, because its longest
+# runs leave cores idle near its end. Each log is printed when its run ends.
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@signoff run $(CONFIG) > build/logs/savor.log 2>&1 & main=$$!; \
+	status=0; \
+	for config in $(SIDE_CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; \
+	wait $$main || status=1; \
+	echo "== signoff run $(CONFIG)"; \
+	cat build/logs/savor.log; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Drawn blocks
@@ -119,10 +130,19 @@ load-step: extract
 noise: extract
 	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/noise
 
+# model curves beside transistor points at the locked corners, and their
+# plots in doc/
+MODEL_SWEEP := build/model_sweep
+
+model-sweep: extract
+	signoff sim signoff/outside/savor_model_sweep.toml model_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(MODEL_SWEEP)
+	$(PYTHON) doc/plots/conversion_gain.py $(MODEL_SWEEP)/spec/model_sweep
+	$(PYTHON) doc/plots/compression.py $(MODEL_SWEEP)/spec/model_sweep
+
 # datasheet plots: directivity from a sign-off run, and the electrode
 # corrected across the band in each corner folder of a model sweep
 SIGNOFF_RUN ?= build/signoff/savor
-SWEEP_RUN   ?= build/model_sweep
+SWEEP_RUN   ?= $(MODEL_SWEEP)
 
 plots:
 	$(PYTHON) doc/plots/directivity.py $(SIGNOFF_RUN)

@@ -26,6 +26,10 @@ DC_NAMES = ("rfin_off_ohm", "rfin_on_ohm")
 # optional lines describing the true switch, when the run knows it
 TRUE_SWITCH_NAMES = ("switch_ohm", "switch_delta_ff")
 
+# optional file: admittance that the switch adds at the port when on
+ADMITTANCE_FILE = "switch_admittance.csv"
+ADMITTANCE_COLUMNS = ("frequency_hz", "admittance_re", "admittance_im")
+
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -58,6 +62,28 @@ def read_raw_terms(path):
     return frequency_hz, terms
 
 
+def read_switch_admittance(path, frequency_hz):
+    """Admittance that the switch adds when on, at the given frequencies."""
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = [name.strip() for name in next(reader, [])]
+        if header != list(ADMITTANCE_COLUMNS):
+            raise ValueError(f"{path}: columns must be {', '.join(ADMITTANCE_COLUMNS)}")
+        rows = [row for row in reader if any(field.strip() for field in row)]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unparsed value ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: need at least two finite rows of three values")
+    frequency, real, imag = data.T
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{path}: frequencies must rise")
+    if frequency[0] > frequency_hz.min() * (1 + 1e-9) or frequency[-1] < frequency_hz.max() * (1 - 1e-9):
+        raise ValueError(f"{path}: does not cover the raw terms' band")
+    return np.interp(frequency_hz, frequency, real) + 1j * np.interp(frequency_hz, frequency, imag)
+
+
 def read_switch_dc(path):
     """The two DC readings at rfin, and the true switch if given."""
     values = {}
@@ -85,20 +111,27 @@ def read_switch_dc(path):
 # ----------------------------------------------------------------------------
 
 def correct_band(frequency_hz, raw_terms, rfin_off_ohm, rfin_on_ohm,
-                 switch_ohm=None, true_delta_farad=SWITCH_DELTA_FARAD):
+                 switch_ohm=None, true_delta_farad=SWITCH_DELTA_FARAD,
+                 switch_admittance=None):
     """Corrected and true reflection of the electrode with sample.
 
     The raw readings come from the forward model with the true standards. The
     correction knows the load standard only as a chip does, from the two DC
     readings and the typical capacitance step. switch_ohm and
     true_delta_farad describe the true switch (by default, what the readings
-    imply).
+    imply), unless switch_admittance gives the admittance that the switch
+    adds at the port when on, over frequency.
     """
     frequency_hz = np.asarray(frequency_hz, dtype=float)
     assumed = standard_reflections(frequency_hz, rfin_off_ohm, rfin_on_ohm)
-    if switch_ohm is None:
-        switch_ohm = switch_resistance(rfin_off_ohm, rfin_on_ohm)
-    true = dict(assumed, load=load_standard_gamma(frequency_hz, switch_ohm, true_delta_farad))
+    if switch_admittance is not None:
+        admittance = 1 / electrode_impedance(frequency_hz) + np.asarray(switch_admittance)
+        true_load = gamma(1 / admittance)
+    else:
+        if switch_ohm is None:
+            switch_ohm = switch_resistance(rfin_off_ohm, rfin_on_ohm)
+        true_load = load_standard_gamma(frequency_hz, switch_ohm, true_delta_farad)
+    true = dict(assumed, load=true_load)
 
     readings = {name: measure(true[name], raw_terms) for name in STANDARDS}
     sample = gamma(electrode_impedance(frequency_hz, sample=True))
@@ -118,9 +151,12 @@ def main(argv=None):
     true_delta_ff = arguments.true_delta_ff
     if true_delta_ff is None:
         true_delta_ff = readings.get("switch_delta_ff", SWITCH_DELTA_FARAD * 1e15)
+    switch_admittance = None
+    if (arguments.run / ADMITTANCE_FILE).exists() and arguments.true_delta_ff is None:
+        switch_admittance = read_switch_admittance(arguments.run / ADMITTANCE_FILE, frequency_hz)
     corrected, true = correct_band(frequency_hz, raw_terms, readings["rfin_off_ohm"],
                                    readings["rfin_on_ohm"], readings.get("switch_ohm"),
-                                   true_delta_ff * 1e-15)
+                                   true_delta_ff * 1e-15, switch_admittance)
 
     comment = (f"SAVOR electrode with sample, corrected by short, air and load\n"
                f"run {arguments.run.name}, rfin {readings['rfin_off_ohm']:.4f} ohm off, "

@@ -83,7 +83,10 @@ plan and the kit's model files, not simulated.
      - ready rose 1.6 us after reset, before the bias and IF settle.
      - minor
      - ready low for 512 cycles after reset and 64 cycles after any change.
-     - Waits for the control logic, which is not built yet.
+     - Row logic_bench: the directed reset case of rtl/tb/tb_savor_ctrl.sv
+       counts 513 cycles from the first edge that sees rst_ni high (512
+       after the synchroniser's release). The planted fault
+       ready_not_restarted must fail that row.
 
 2. Second review
 ----------------
@@ -125,8 +128,11 @@ simulation. The first circuit answers them as follows.
      - blocks the function
      - ready stays low for 512 cycles after every rise of lo_en, and 64
        cycles after other changes.
-     - Waits for the control logic. The rule and its logic bench case are on
-       the pending list.
+     - Row logic_bench: directed cases for a rise of lo_en, one inside a
+       64-cycle wait, and a gain change inside the 512-cycle wait. Rows
+       sequence_settled and sequence_ready_rises of savor_cases: savor_ctrl
+       drives the receiver at tt through d_cosim, ready rises 12.8 us after
+       lo_en, and the IF reading has settled before each rise of ready.
 
 3. Review of the first circuit
 ------------------------------

@@ -11,7 +11,9 @@ ngspice at the corner named, either in a block testbench of the cell
 concerned or in ``signoff sim`` and ``signoff run`` of signoff/savor.toml
 where the note says so. Notes 27 to 37 were met while drawing the core, and
 each says whether its figures come from the extracted layout or the
-schematic. None comes from a model.
+schematic. Notes 38 on were met while building the control logic, the model,
+the calibration across the band and the noise estimate, and say where their
+figures come from.
 
 1. Buffer stack headroom
 ------------------------
@@ -335,3 +337,51 @@ went from 12 MOS instances to 126. ``make extract`` now merges parallel
 fingers back into one instance with nf, summing their areas and perimeters,
 and the receiver's configurations sign off on that netlist. The leakage bench
 at tt took 53 s of CPU against 119 s and read -108.91 against -108.85 dBm.
+
+38. Control logic sensitivity in Icarus
+---------------------------------------
+
+The gain decode first read ``gain_req_i[1]`` inside ``always_comb``, and
+Icarus warned that constant selects in such a process are not fully
+supported, which makes it sensitive to the whole bus. The decode now compares
+the request (``gain_req_i >= 2'd2``) and compiles without the warning.
+
+39. Reset input left unconstrained in the flow
+----------------------------------------------
+
+OpenSTA's check_setup reported rst_ni as an input with no input delay. A zero
+input delay now marks it constrained. The path from rst_ni keeps its
+``set_max_delay`` of 10 ns and its false path for hold, because the two-flop
+synchroniser releases the core.
+
+40. Control logic frozen in the co-simulation
+---------------------------------------------
+
+Compiled without a timescale, savor_ctrl ran in Icarus's default unit of 1 s
+under d_cosim, so simulator time never reached its first clock edge and no
+output moved. rtl/savor_ctrl.f now passes ``+timescale+1ns/1ps`` to the
+compile that ``make rtl`` runs.
+
+41. Receiver run under the control logic too slow
+-------------------------------------------------
+
+With XSPICE devices in the deck, ngspice cuts trtol to 1, and the sequence
+bench (21 us at tt) was still running after 20 CPU minutes. ``.option
+xtrtol=7`` keeps the analog default, because the bridges set a breakpoint at
+every edge anyway. With a 1 ns step limit the IF phasor then scattered by 2 %
+from one 0.2 us window to the next (3 us trial runs at tt, schematic IF
+amplifier and LO driver, extracted core), more than the 1 % that the row
+allows. A 0.25 ns limit leaves 4e-5 and was faster than 1 ns (68 s against
+83 s for 3 us), so the bench uses it and runs 18.8 us in 7 CPU minutes.
+
+42. Noise referred by the parked gain
+-------------------------------------
+
+The noise bench first referred the IF noise to the port with the AC gain of
+the receiver with the LO parked. That gain reads about 10 dB below the
+chain's conversion gain (6.4 against 16.6 dB at tt), because the on switches
+put the mixer's IF capacitor and the IF amplifier's input straight across the
+buffer output at 2 GHz. The bench now takes the conversion gain from its own
+0.3 us transient with the LO running (16.64 dB at tt, extracted core), and
+uses the parked gain only for the buffer's RF noise, which is shunted alike.
+
