@@ -15,6 +15,7 @@ from correct_band import correct_band, read_raw_terms, read_switch_dc
 from savor import (ErrorTerms, correct, electrode_impedance, error_terms, gamma,
                    load_standard_gamma, measure, read_touchstone,
                    standard_reflections, switch_resistance, write_touchstone)
+from savor.standards import SWITCH_DELTA_FARAD
 
 FREQUENCY = 2.01e9
 E00 = 0.12 + 0.05j
@@ -297,6 +298,47 @@ def test_script_true_switch_lines(tmp_path):
         worst[step_ff] = float(result.stdout.split("worst_gamma_error = ")[1].split()[0])
         assert "worst_frequency_ghz = 2.0000" in result.stdout or step_ff == -24.7
     assert worst[-24.7] < 1e-6 < worst[-14.7] < worst[-4.7]
+
+
+def write_admittance(folder, switch_ohm, step_farad, frequency=None):
+    frequency = np.linspace(BAND[0], BAND[-1], 7) if frequency is None else frequency
+    admittance = 1 / switch_ohm + 2j * np.pi * frequency * step_farad
+    lines = ["frequency_hz,admittance_re,admittance_im"]
+    lines += [f"{f:.12e},{y.real:.12e},{y.imag:.12e}" for f, y in zip(frequency, admittance)]
+    (folder / "switch_admittance.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_script_reads_the_simulated_switch(tmp_path):
+    copy_run(tmp_path)
+    switch_ohm = switch_resistance(RFIN_OFF, RFIN_ON)
+
+    # the switch that the correction assumes reads no error
+    write_admittance(tmp_path, switch_ohm, SWITCH_DELTA_FARAD)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split("worst_gamma_error = ")[1].split()[0]) < 1e-6
+
+    # a step 10 fF smaller reads as the scalar path does
+    write_admittance(tmp_path, switch_ohm, SWITCH_DELTA_FARAD + 10e-15)
+    result = run_script(tmp_path)
+    worst = float(result.stdout.split("worst_gamma_error = ")[1].split()[0])
+    corrected, true = correct_band(BAND, band_terms(), RFIN_OFF, RFIN_ON,
+                                   true_delta_farad=SWITCH_DELTA_FARAD + 10e-15)
+    assert worst == pytest.approx(np.max(np.abs(corrected - true)), rel=1e-3)
+    assert worst > 1e-4
+
+
+@pytest.mark.parametrize("text", [
+    "frequency_hz,admittance_re\n1e8,0.02\n2e9,0.02\n",
+    "frequency_hz,admittance_re,admittance_im\n1e8,0.02,x\n2e9,0.02,0.0003\n",
+    "frequency_hz,admittance_re,admittance_im\n2e9,0.02,0.0003\n1e8,0.02,0.0\n",
+    "frequency_hz,admittance_re,admittance_im\n5e8,0.02,0.0\n2e9,0.02,0.0003\n"])
+def test_script_garbled_switch_admittance_fails(tmp_path, text):
+    copy_run(tmp_path)
+    (tmp_path / "switch_admittance.csv").write_text(text)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert not (tmp_path / "electrode.s1p").exists()
 
 
 @pytest.mark.parametrize("name, text", [
