@@ -26,13 +26,16 @@ test: pytest layout extract rtl signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The receiver's configuration runs beside the others, because its longest
-# runs leave cores idle near its end. Each log is printed when its run ends.
+# The receiver's configuration runs beside the others. signoff starts its
+# runs in the order of the rows, which puts the longest (startup at ss_cold)
+# near the end, so it is given enough slots to start every run at once and
+# the cores are shared. Each log is printed when its run ends.
 SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+MAIN_SLOTS   := 64
 
 signoff:
 	@mkdir -p build/logs
-	@signoff run $(CONFIG) > build/logs/savor.log 2>&1 & main=$$!; \
+	@signoff run $(CONFIG) -j $(MAIN_SLOTS) > build/logs/savor.log 2>&1 & main=$$!; \
 	status=0; \
 	for config in $(SIDE_CONFIGS); do \
 	  echo "== signoff run $$config"; \

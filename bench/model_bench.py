@@ -475,29 +475,31 @@ def build_model(run, mixer_runs, points):
 
 def model_figures(model, buffer_dc, swing_dc, chain_run, plain, loading,
                   rf_hz=RF_HZ, lo_hz=LO_HZ):
-    """Figures of the model and of the chain's short transient at rf_hz."""
+    """Figures of the model, and of the chain's short transient at rf_hz if given."""
     gain = {code: model.at(model.conversion_gain_db(code), rf_hz)[0].real for code in CODES}
-    transistor = transistor_gain_db(chain_run, rf_hz, lo_hz)
     at_rf = np.argmin(abs(model.frequency - rf_hz))
     in_band = model.frequency <= 2.0e9 + 1
-    figures = {"gain_error_db": abs(gain[TOP_CODE] - transistor),
-               "gain_db": gain[TOP_CODE],
-               "transistor_gain_db": transistor,
-               "gain_code10_db": gain[10],
-               "gain_code0_db": gain[0],
-               "directivity_db": float(np.min(model.raw_directivity_db()[in_band])),
-               "bridge_db": 20 * np.log10(abs(model.bridge.port["short"][at_rf]
-                                              - model.bridge.ref["short"][at_rf])
-                                          / abs(model.incident("short")[at_rf])),
-               "buffer_gain_db": 20 * np.log10(abs(model.blocks.buffer_p[at_rf]
-                                                   - model.blocks.buffer_n[at_rf]) / 2),
-               "buffer_cm_to_dm_db": 20 * np.log10(abs(model.blocks.buffer_p[at_rf]
-                                                       + model.blocks.buffer_n[at_rf])
-                                                   / abs(model.blocks.buffer_p[at_rf]
-                                                         - model.blocks.buffer_n[at_rf]) * 2),
-               "mixer_db": 20 * np.log10(abs(model.at(model.mixer(), rf_hz)[0])),
-               "mixer_plain_db": 20 * np.log10(abs(plain[-1])),
-               "mixer_loading_db": 20 * np.log10(abs(loading[-1]))}
+    figures = {}
+    if chain_run is not None:
+        transistor = transistor_gain_db(chain_run, rf_hz, lo_hz)
+        figures = {"gain_error_db": abs(gain[TOP_CODE] - transistor),
+                   "transistor_gain_db": transistor}
+    figures |= {"gain_db": gain[TOP_CODE],
+                "gain_code10_db": gain[10],
+                "gain_code0_db": gain[0],
+                "directivity_db": float(np.min(model.raw_directivity_db()[in_band])),
+                "bridge_db": 20 * np.log10(abs(model.bridge.port["short"][at_rf]
+                                               - model.bridge.ref["short"][at_rf])
+                                           / abs(model.incident("short")[at_rf])),
+                "buffer_gain_db": 20 * np.log10(abs(model.blocks.buffer_p[at_rf]
+                                                    - model.blocks.buffer_n[at_rf]) / 2),
+                "buffer_cm_to_dm_db": 20 * np.log10(abs(model.blocks.buffer_p[at_rf]
+                                                        + model.blocks.buffer_n[at_rf])
+                                                    / abs(model.blocks.buffer_p[at_rf]
+                                                          - model.blocks.buffer_n[at_rf]) * 2),
+                "mixer_db": 20 * np.log10(abs(model.at(model.mixer(), rf_hz)[0])),
+                "mixer_plain_db": 20 * np.log10(abs(plain[-1])),
+                "mixer_loading_db": 20 * np.log10(abs(loading[-1]))}
     for code in CODES:
         figures[f"if_gain_code{code}_db"] = 20 * np.log10(abs(model.blocks.if_gain[code]))
     for name in ("short", "open"):
@@ -606,7 +608,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true",
                         help="write the model's curves and transistor points as CSV")
+    parser.add_argument("--blocks", action="store_true",
+                        help="the model's figures alone, without the chain transient")
     arguments = parser.parse_args()
+    if arguments.sweep and arguments.blocks:
+        parser.error("--sweep needs the chain transient")
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -621,9 +627,10 @@ def main():
     run_deck(folder, "mixer", mixer_deck(header, netlist, points), mixer_files)
 
     # chain short transient
-    chain_files = [f"chain_{index}.txt" for index in range(len(points))]
-    chain_log = run_deck(folder, "chain", chain_deck(header, netlist, points, arguments.sweep),
-                         chain_files)
+    chain_files = [] if arguments.blocks else [f"chain_{index}.txt" for index in range(len(points))]
+    if chain_files:
+        chain_log = run_deck(folder, "chain", chain_deck(header, netlist, points, arguments.sweep),
+                             chain_files)
 
     model, plain, loading = build_model(read_wrdata(folder / "blocks_ac.txt"),
                                         [read_wrdata(folder / name) for name in mixer_files],
@@ -631,7 +638,8 @@ def main():
     buffer_dc = buffer_curve(read_wrdata(folder / "buffer_dc.txt"))
     swing_dc = swing_curve(read_wrdata(folder / "swing_dc.txt"))
     chain_runs = [read_wrdata(folder / name) for name in chain_files]
-    figures = model_figures(model, buffer_dc, swing_dc, chain_runs[-1], plain, loading)
+    figures = model_figures(model, buffer_dc, swing_dc, chain_runs[-1] if chain_runs else None,
+                            plain, loading)
     unread = [name for name, value in figures.items() if not np.isfinite(value)]
     if unread:
         raise ValueError(f"no finite value for {', '.join(unread)}")

@@ -353,6 +353,16 @@ def test_model_figures_gain_error_either_side(offset_db):
     assert figures["if_gain_code10_db"] == pytest.approx(10.0)
 
 
+def test_model_figures_without_the_chain():
+    model = ReceiverModel(ideal_blocks(buffer_n=-0.999))
+    inputs = np.linspace(-2, 2, 401)
+    figures = model_bench.model_figures(model, limiter_curve(10.0, slope=1.0),
+                                        SwingCurve(input=inputs, output=inputs),
+                                        None, [1.0], [1.0])
+    assert "gain_error_db" not in figures and "transistor_gain_db" not in figures
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.999 * 51 / 76) + 20, abs=1e-6)
+
+
 def test_compression_beyond_a_small_grid_fails():
     model = ReceiverModel(ideal_blocks())
     axis = np.linspace(-0.01, 0.01, 5)
