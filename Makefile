@@ -28,10 +28,11 @@ pytest:
 
 # The receiver's configuration runs beside the others. signoff starts its
 # runs in the order of the rows, which puts the longest (startup at ss_cold)
-# near the end, so it is given enough slots to start every run at once and
-# the cores are shared. Each log is printed when its run ends.
+# near the end, so it gets 32 slots. They start the long runs within the
+# first minute, as the short AC runs ahead of them end, and the cores are
+# shared. Each log is printed when its run ends.
 SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-MAIN_SLOTS   := 64
+MAIN_SLOTS   := 32
 
 signoff:
 	@mkdir -p build/logs

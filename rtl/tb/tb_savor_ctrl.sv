@@ -164,6 +164,16 @@ module tb_savor_ctrl;
     end
   endtask
 
+  // One pin change from a settled state, and the wait that it must give.
+  task automatic pin_step(input string name, input logic [1:0] gain, input logic load,
+                          input logic lo, input int wanted);
+    int count;
+    cycles(5);
+    request(gain, load, lo);
+    low_cycles(count);
+    expect_count(name, count, wanted);
+  endtask
+
   task automatic reset_pulse;
     @(negedge clk);
     #2 rst_n = 1'b0;
@@ -188,28 +198,13 @@ module tb_savor_ctrl;
     expect_count("reset_wait", count, LoWait + 1);
 
     // rise of lo_en from a settled state
-    cycles(5);
-    request(2'd0, 1'b0, 1'b1);
-    low_cycles(count);
-    expect_count("lo_rise", count, LoWait);
+    pin_step("lo_rise", 2'd0, 1'b0, 1'b1, LoWait);
 
     // gain and load changes
-    cycles(5);
-    request(2'd1, 1'b0, 1'b1);
-    low_cycles(count);
-    expect_count("gain_10dB", count, ChangeWait);
-    cycles(5);
-    request(2'd2, 1'b0, 1'b1);
-    low_cycles(count);
-    expect_count("gain_20dB", count, ChangeWait);
-    cycles(5);
-    request(2'd3, 1'b0, 1'b1);
-    low_cycles(count);
-    expect_count("gain_code_3_same_pins", count, 0);
-    cycles(5);
-    request(2'd3, 1'b1, 1'b1);
-    low_cycles(count);
-    expect_count("load_on", count, ChangeWait);
+    pin_step("gain_10dB", 2'd1, 1'b0, 1'b1, ChangeWait);
+    pin_step("gain_20dB", 2'd2, 1'b0, 1'b1, ChangeWait);
+    pin_step("gain_code_3_same_pins", 2'd3, 1'b0, 1'b1, 0);
+    pin_step("load_on", 2'd3, 1'b1, 1'b1, ChangeWait);
 
     // rise of lo_en while a short wait runs
     cycles(5);
@@ -221,11 +216,8 @@ module tb_savor_ctrl;
     low_cycles(count);
     expect_count("lo_rise_in_short_wait", count, LoWait);
 
-    // gain change 10 cycles into a long wait
-    cycles(5);
-    request(2'd0, 1'b1, 1'b0);
-    low_cycles(count);
-    expect_count("lo_fall", count, ChangeWait);
+    // fall of lo_en, then a gain change 10 cycles into a long wait
+    pin_step("lo_fall", 2'd0, 1'b1, 1'b0, ChangeWait);
     cycles(5);
     request(2'd0, 1'b1, 1'b1);
     cycles(10);
