@@ -130,6 +130,320 @@ and capacitors). The benches feed vdd through 1 nH and 0.5 ohm where the LO
 runs, and the electrode is 5 ohm in series with 100 fF in air, or with
 200 fF beside 2 kohm with a sample.
 
+3. Results
+----------
+
+The termination switch, coupler, mixer and buffer are drawn, and every
+receiver row simulates their extracted layout: Magic's capacitance-only
+netlist, with the fingers of each MOS merged back into one instance (``make
+extract``). The LO driver, IF amplifier and bias block stay schematic, with
+junction areas and estimated wire loads, so signoff labels a receiver row
+that contains them "on the schematic". This mix is called the extracted core
+below. Model figures come from the numpy model of section 4, whose block
+terms are simulated on the same netlists. Every figure of this section comes
+from one run of .ci/run of commit d573208 in a clean clone on 8 cores
+(1756 s of wall time, 148 CPU minutes), and the mismatch rows run on fixed
+seeds.
+
+The table gives every row of the specification with its limit, the value at
+tt, and the worst value over tt, ss_cold and ff_hot with its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 22 16
+
+   * - Row
+     - Limit
+     - tt
+     - Worst (corner)
+     - Source
+   * - Directivity, 0.1 to 2 GHz, matched load against a short
+     - >= 20 dB
+     - 39.15 dB
+     - 24.11 dB (ss_cold)
+     - extracted core
+   * - Directivity, 20 mismatch seeds at tt
+     - >= 20 dB
+     -
+     - 36.31 dB (seed 20)
+     - extracted core
+   * - Directivity, stretch
+     - >= 25 dB
+     - 39.15 dB
+     - 24.11 dB (ss_cold), missed
+     - extracted core
+   * - Corrected reflection error of the electrode, tt
+     - <= 0.02
+     - 0.00032
+     -
+     - extracted core
+   * - Corrected reflection error of the electrode
+     - <= 0.02
+     - 0.00032
+     - 0.00040 (ss_cold)
+     - extracted core
+   * - Conversion gain at 2 GHz, short, top code
+     - >= 8 dB
+     - 16.64 dB
+     - 14.52 dB (ff_hot)
+     - extracted core
+   * - Input 1 dB compression, lowest code (short, open)
+     - >= -6 dBm
+     - -3.29 dBm (open)
+     - -5.03 dBm (ss_cold, open)
+     - extracted core
+   * - Supply to IF gain, 1 to 20 MHz, top code, 5 seeds a corner
+     - <= -20 dB
+     - -25.87 dB (seed 5)
+     - -23.79 dB (ss_cold, seed 5)
+     - extracted core
+   * - LO leakage at the port, 2 GHz LO, stimulus off
+     - <= -45 dBm
+     - -108.91 dBm
+     - -108.91 dBm (tt)
+     - extracted core
+   * - LO leakage, stretch
+     - <= -55 dBm
+     - -108.91 dBm
+     - -108.91 dBm (tt)
+     - extracted core
+   * - Return loss into the termination switch when on, to 2 GHz
+     - >= 15 dB
+     - 44.46 dB
+     - 29.68 dB (ff_hot)
+     - extracted switch
+   * - Supply power, 2 GHz LO
+     - <= 25 mW
+     - 16.64 mW
+     -
+     - extracted core
+   * - IF amplifier differential phase margin, every code
+     - >= 45 deg
+     - 63.23 deg
+     - 59.50 deg (ff_hot)
+     - schematic
+   * - IF amplifier common-mode phase margin, every code
+     - >= 45 deg
+     - 55.54 deg
+     - 51.46 deg (ff_hot)
+     - schematic
+   * - Start-up settling, supply ramps and a late LO
+     - <= 10 us
+     - 0.18 us
+     - 0.47 us (ss_cold)
+     - extracted core
+   * - Model conversion gain against the transistors, 2 GHz
+     - <= 1 dB
+     - 0.007 dB
+     - 0.011 dB (ff_hot)
+     - model and extracted core
+   * - Control logic bench failures
+     - 0
+     - 0
+     -
+     - RTL
+   * - Control logic unknown outputs after reset
+     - 0
+     - 0
+     -
+     - RTL
+   * - Flow violations (routing DRC, antenna, unrouted, electrical)
+     - 0
+     - 0
+     -
+     - routed logic
+   * - Flow worst slack, slow corner, 5 % derate
+     - >= 0 ns
+     - 0.641 ns
+     -
+     - routed logic
+   * - Flow worst slack, fast corner, 5 % derate
+     - >= 0 ns
+     - 0.160 ns
+     -
+     - routed logic
+
+The leakage rows read this low because no coupling between blocks is in any
+netlist (section 9). The model's agreement is tight by construction of its
+mixer term (section 4).
+
+The project adds the rows below, in signoff/savor.toml (model) and
+signoff/savor_cases.toml (the others), from the same run. ss_hot_low is ss
+devices, low resistors and capacitors, 85 C and 1.62 V, the case that no
+locked corner runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 22 16
+
+   * - Row
+     - Limit
+     - tt
+     - Worst (corner)
+     - Source
+   * - Model conversion gain at 2 GHz, top code
+     - >= 8 dB
+     - 16.63 dB
+     - 14.53 dB (ff_hot)
+     - model
+   * - Corrected error, 0.11 GHz stimulus, 0.1 GHz LO
+     - <= 0.02
+     - 0.00194
+     - 0.00240 (ss_cold)
+     - extracted core
+   * - Corrected error, ss_hot_low
+     - <= 0.02
+     -
+     - 0.00038
+     - extracted core
+   * - Conversion gain, ss_hot_low
+     - >= 8 dB
+     -
+     - 15.05 dB
+     - extracted core
+   * - Start-up settling, ss_hot_low
+     - <= 10 us
+     -
+     - 0.02 us
+     - extracted core
+   * - IF reading settled before each rise of ready, savor_ctrl driving
+     - <= 1 %
+     - 0.16 %
+     -
+     - extracted core
+   * - Rises of ready in that run
+     - 3
+     - 3
+     -
+     - extracted core
+
+The receiver also ran outside CI at six crossed corners of supply,
+temperature and passives (``make crossed``, doc/crossed_corners.rst). Every
+row that ran there was met, and directivity was the thinnest at 20.89 dB,
+with high resistors at 85 C on the extracted core.
+
+.. image:: directivity.png
+
+The plot of directivity against frequency is drawn by doc/plots/directivity.py
+from the directivity runs of that CI run (``make plots``).
+
+4. Block figures
+----------------
+
+Each drawn block has a configuration of its own, with the three corners and
+one row from its budget in the plan, judged on the extracted block alone.
+All four end SIGNOFF PASS in the run of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - tt
+     - Worst (corner)
+   * - savor_term_switch
+     - Off capacitance at the port, 2.01 GHz
+     - <= 60 fF
+     - 41.1 fF
+     - 43.6 fF (ss_cold)
+   * - savor_coupler
+     - Coupling at 2 GHz, port shorted
+     - >= -3.5 dB
+     - -3.499 dB
+     - tt only
+   * - savor_mixer
+     - Conversion, output coupling and mixer
+     - >= -5 dB
+     - -4.12 dB
+     - -4.45 dB (ff_hot)
+   * - savor_buffer
+     - Common mode to differential, 2 GHz
+     - <= -50 dB
+     - -63.0 dB
+     - -62.6 dB (ff_hot)
+
+The receiver model (model/savor/receiver.py) cascades the block terms below,
+each simulated at the corner by the model bench (bench/model_bench.py)
+through the sign-off netlists: the bridge's node transfers to port and ref
+for any port reflection, from AC runs with the port shorted, open and at
+50 ohm and the parked receiver as load; the buffer's differential gain and
+common-mode conversion into the parked mixer; the IF amplifier's gain for
+each code at 10 MHz from its own pins; and the mixer's conversion. The mixer
+term is taken from a 140 ns transient of the buffer, mixer, LO driver and IF
+amplifier at top code with the LO running, referred to the buffer output that
+the parked-LO AC predicts. It therefore carries the running mixer's loading of
+the buffer, about 6 dB that no parked-LO term shows, and the model's
+agreement with the chain at 2 GHz checks the bridge's terms and the way the
+terms combine rather than an independent mixer model. The table gives the
+terms at 2 GHz from the run of section 3 (model, from block simulations of the
+extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at 2 GHz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Bridge, incident wave to port minus ref, short (dB)
+     - -3.50
+     - -2.63
+     - -4.59
+   * - Buffer differential gain into the parked mixer (dB)
+     - -5.24
+     - -3.48
+     - -5.18
+   * - Buffer common mode to differential (dB)
+     - -67.2
+     - -67.2
+     - -66.1
+   * - Mixer, referred to the parked buffer output (dB)
+     - 6.09
+     - 4.91
+     - 5.37
+   * - IF amplifier, codes 0, 10, 20 (dB)
+     - 0.03, 9.92, 19.29
+     - 0.11, 10.00, 19.30
+     - -0.09, 9.76, 18.94
+   * - Conversion gain, codes 0, 10, 20 (dB)
+     - -2.63, 7.26, 16.63
+     - -1.10, 8.80, 18.09
+     - -4.49, 5.36, 14.53
+   * - Raw directivity, worst over 0.1 to 2 GHz (dB)
+     - 39.16
+     - 24.12
+     - 25.14
+
+``make model-sweep`` runs the model across the band and its full compression
+curve at each corner, beside transistor points that the same run simulates
+(signoff/outside/savor_model_sweep.toml, outside CI, run at commit 7c74fbf
+with the model unchanged since). The model's conversion gain at the top code
+lies within 0.044 dB of the transistors at 0.11, 0.5, 1.0 and 2.01 GHz at
+every corner. Its mixer term is measured at those four frequencies and
+interpolated between them. The model's compression is optimistic, as the
+table shows (lowest code, P1dB in dBm, short and open).
+
+.. list-table::
+   :header-rows: 1
+
+   * - P1dB (dBm), short / open
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistors (extracted core, seven levels)
+     - 2.76 / -3.29
+     - -0.01 / -5.03
+     - 5.10 / -1.79
+   * - Model
+     - 3.76 / -1.38
+     - 1.73 / -2.72
+     - 6.20 / -0.35
+
+.. image:: conversion_gain.png
+
+.. image:: compression.png
+
 5. Control logic
 ----------------
 
@@ -163,7 +477,36 @@ Reset is released at 0.5 us, the LO is requested at 1 us, the gain goes from
 IF reading (the 10 MHz phasor over the 0.2 us before each rise of ready) is
 compared with the reading at the end of the same state.
 
-@@SEQUENCE@@
+The table gives each rise of ready in that run (extracted core, tt, the run
+of section 3). The reading error is the change of the phasor between the two
+windows, relative to the reading at the end of the state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - ready rises at
+     - ready low for
+     - IF reading
+     - Reading error
+   * - LO running, 10 dB
+     - 13.83 us
+     - 12.8 us after lo_en
+     - 47.1 mV
+     - 0.11 %
+   * - Gain 20 dB
+     - 16.03 us
+     - 1.6 us after g20
+     - 141.1 mV
+     - 0.04 %
+   * - Load standard on
+     - 18.23 us
+     - 1.6 us after term_en
+     - 1.6 mV
+     - 0.16 %
+
+The load standard reads small because the switch nearly matches the port.
+Its error is 2.7 uV, 0.002 % of the 20 dB reading before it.
 
 6. Calibration and its use
 --------------------------

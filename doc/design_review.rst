@@ -233,7 +233,14 @@ longest single run, at about 12 minutes.
 With the four core blocks drawn and simulated extracted, their fingers merged,
 and with the bottom-of-band chain and the four block configurations added,
 .ci/run of commit 7e3f136 took 1608 s of wall time and 107 CPU minutes in a
-clean clone on 8 cores. In that run the longest single runs were startup and
+clean clone on 8 cores. With the model bench, the control logic's bench, reset
+test and flow, the receiver run under savor_ctrl and their planted faults
+added, .ci/run of commit d573208 took 1756 s of wall time and 148 CPU
+minutes. In that run the startup bench at ss_cold began only after every run
+of the rows ahead of it, and the planted gain-decode fault ran the model
+bench with its chain transient at each corner after all else. The receiver's
+configuration now runs with 32 slots, so its long runs start at once, and the
+planted fault reruns a model bench without the chain transient. In that run the longest single runs were startup and
 compression (360 to 400 s of wall time each, all cores busy), the chain took
 about 245 s and each supply seed about 155 s. The table below is from the
 first circuit's schematic and was not taken again.

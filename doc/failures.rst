@@ -385,3 +385,57 @@ buffer output at 2 GHz. The bench now takes the conversion gain from its own
 0.3 us transient with the LO running (16.64 dB at tt, extracted core), and
 uses the parked gain only for the buffer's RF noise, which is shunted alike.
 
+43. Model buffer sweep too slow
+-------------------------------
+
+The model bench first swept the buffer's two-dimensional DC transfer (57 by
+57 points) in the deck that held every other block circuit, which ngspice
+solved again at each point: 159 s at tt. The buffer and IF swing sweeps now
+have decks of their own on a 0.05 V grid (29 by 29), about 9 s and 4 s.
+
+44. Model mixer term from the parked buffer
+-------------------------------------------
+
+A model built from the buffer's parked-LO AC gain and the mixer's plain
+conversion read about 6 dB below the chain, because a parked ring ties the
+buffer to the mixer's 2 pF IF capacitor, while with the LO running the
+buffer output at the mixer is 5.8 to 6.6 dB higher (extracted core, the
+three corners). The mixer term is now taken from a transient of the buffer,
+mixer, LO driver and IF amplifier with the LO running, referred to the
+parked-LO buffer output, and the model agrees with the chain within 0.011 dB.
+
+45. Sweep compression points too coarse
+---------------------------------------
+
+With five stimulus levels, the model sweep's transistor points put the open
+port's P1dB at -4.72 dBm at tt against the compression row's -3.29 dBm,
+because the interpolation crossed the steep drop of the gain. The sweep now
+uses the compression bench's seven levels and reproduces the row.
+
+46. Model compression optimistic
+--------------------------------
+
+The model's P1dB, from the buffer's DC transfer and the IF amplifier's swing,
+reads 1.0 to 2.3 dB above the transistors at every corner (``make
+model-sweep``, extracted core). Adding the mixer's own compression from a
+transient at the lowest code brought the short to 3.27 against 2.76 dBm at
+tt, and left the open at -1.47 against -3.29 dBm. A buffer transient at
+2.01 GHz showed that the buffer compresses harder than its DC curve says
+(-0.55 against -0.40 dB at 0.405 V of gate swing, -2.15 against -1.53 dB at
+0.561 V). Terms from such transients would cost about 350 s of CPU a corner,
+so the model keeps its DC terms and the miss stands in signoff/pending.
+
+47. CI run time with the model and the logic
+--------------------------------------------
+
+With the model bench, the flow and the receiver run under savor_ctrl added,
+.ci/run took 1756 s of wall time and 148 CPU minutes at commit d573208,
+close to both budgets. signoff starts a configuration's runs in the order of
+its rows, so the startup bench, the longest run (about 11 minutes at
+ss_cold), began after every chain, compression and supply run, and the
+planted gain-decode fault then ran the model bench, chain transient
+included, at each corner after everything else. The receiver's configuration
+now runs with 32 slots beside the other configurations, and the fault's row
+is on a model bench without the chain transient (64 s of CPU at tt against
+about 135 s).
+
