@@ -82,8 +82,8 @@ in signoff/. Other targets are listed below.
 | `make cputime` | CPU time of each bench at tt |
 | `make rtl`, `make logic`, `make flow` | Icarus image of savor_ctrl for the co-simulation, the logic bench and reset test, the OpenROAD flow |
 | `make noise` | noise estimate from .noise at the three corners (outside CI) |
-| `make model-sweep` | the model's conversion gain, raw directivity and compression curve at each corner, beside transistor points (outside CI) |
-| `make plots` | the datasheet's plots, from a sign-off run and a model sweep |
+| `make model-sweep` | the model's conversion gain, raw directivity and compression curve at each corner, beside transistor points, and their two plots (outside CI) |
+| `make plots` | the directivity plot from a sign-off run, and the electrode corrected across the band in each corner of a model sweep, with its plot |
 
 The project needs:
 - `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS is
