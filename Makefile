@@ -26,21 +26,25 @@ test: pytest layout extract rtl signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The receiver's configuration runs beside the others. signoff starts its
-# runs in the order of the rows, which puts the longest (startup at ss_cold)
-# near the end, so it gets 32 slots. They start the long runs within the
-# first minute, as the short AC runs ahead of them end, and the cores are
-# shared. Each log is printed when its run ends.
+# The receiver's configuration starts first, on every core. signoff starts
+# its runs in the order of the rows, so its longest, the startup bench, comes
+# last and leaves cores idle while it runs. The other configurations start
+# when its startup runs have begun (or when it has ended), on three cores, so
+# that no more runs than cores share the machine: shared cores inflated CPU
+# time by a quarter. Each log is printed when its run ends.
 SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-MAIN_SLOTS   := 32
+SIDE_SLOTS   := 3
+MAIN_LAST    := build/signoff/savor/spec/startup
 
 signoff:
 	@mkdir -p build/logs
-	@signoff run $(CONFIG) -j $(MAIN_SLOTS) > build/logs/savor.log 2>&1 & main=$$!; \
+	@rm -rf $(MAIN_LAST)
+	@signoff run $(CONFIG) > build/logs/savor.log 2>&1 & main=$$!; \
+	while kill -0 $$main 2> /dev/null && [ ! -d $(MAIN_LAST) ]; do sleep 5; done; \
 	status=0; \
 	for config in $(SIDE_CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run $$config -j $(SIDE_SLOTS) || status=1; \
 	done; \
 	wait $$main || status=1; \
 	echo "== signoff run $(CONFIG)"; \

@@ -238,9 +238,13 @@ test and flow, the receiver run under savor_ctrl and their planted faults
 added, .ci/run of commit d573208 took 1756 s of wall time and 148 CPU
 minutes. In that run the startup bench at ss_cold began only after every run
 of the rows ahead of it, and the planted gain-decode fault ran the model
-bench with its chain transient at each corner after all else. The receiver's
-configuration now runs with 32 slots, so its long runs start at once, and the
-planted fault reruns a model bench without the chain transient. In that run the longest single runs were startup and
+bench with its chain transient at each corner after all else. A trial with
+32 slots for the receiver's configuration, so that every run started at
+once, took 1884 s and 190 CPU minutes, because runs that share a core cost
+more CPU time. The receiver's configuration now runs alone on every core
+until its startup runs begin, the other configurations then run on three
+cores beside it, and the planted fault reruns a model bench without the
+chain transient. In that run the longest single runs were startup and
 compression (360 to 400 s of wall time each, all cores busy), the chain took
 about 245 s and each supply seed about 155 s. The table below is from the
 first circuit's schematic and was not taken again.

@@ -434,8 +434,11 @@ close to both budgets. signoff starts a configuration's runs in the order of
 its rows, so the startup bench, the longest run (about 11 minutes at
 ss_cold), began after every chain, compression and supply run, and the
 planted gain-decode fault then ran the model bench, chain transient
-included, at each corner after everything else. The receiver's configuration
-now runs with 32 slots beside the other configurations, and the fault's row
-is on a model bench without the chain transient (64 s of CPU at tt against
-about 135 s).
+included, at each corner after everything else. Giving the receiver's
+configuration 32 slots, so that every run started at once, made it worse:
+1884 s and 190 CPU minutes, because runs that share a core cost more CPU
+time. The receiver's configuration now runs alone on every core until its
+startup runs begin, the other configurations then run on three cores beside
+it, and the fault's row is on a model bench without the chain transient
+(64 s of CPU at tt against about 135 s).
 
