@@ -17,6 +17,7 @@ from savor import (ErrorTerms, correct, electrode_impedance, error_terms,  # noq
                    gamma, load_standard_gamma, measure, standard_reflections,
                    switch_resistance, write_touchstone)
 from savor.correction import STANDARDS  # noqa: E402
+from savor.phasor import numeric_table  # noqa: E402
 from savor.standards import SWITCH_DELTA_FARAD  # noqa: E402
 
 TERMS = ("directivity", "source_match", "reflection_tracking")
@@ -43,16 +44,7 @@ def read_raw_terms(path):
         if missing:
             raise ValueError(f"{path}: missing column {', '.join(missing)}")
         rows = [row for row in reader if any(field.strip() for field in row)]
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    if any(len(row) != len(header) for row in rows):
-        raise ValueError(f"{path}: ragged rows")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed value ({error})") from None
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite value")
+    data = numeric_table(path, header, rows)
 
     column = {name: data[:, header.index(name)] for name in TERM_COLUMNS}
     frequency_hz = column["frequency_hz"]
@@ -70,12 +62,9 @@ def read_switch_admittance(path, frequency_hz):
         if header != list(ADMITTANCE_COLUMNS):
             raise ValueError(f"{path}: columns must be {', '.join(ADMITTANCE_COLUMNS)}")
         rows = [row for row in reader if any(field.strip() for field in row)]
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed value ({error})") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: need at least two finite rows of three values")
+    data = numeric_table(path, header, rows)
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: need at least two rows")
     frequency, real, imag = data.T
     if np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: frequencies must rise")

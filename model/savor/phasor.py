@@ -5,15 +5,8 @@
 import numpy as np
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    A complex vector is written as two columns under one name, and is
-    returned as one complex array.
-    """
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
+def numeric_table(path, header, rows):
+    """Rows of text fields as a float array, each row as long as the header."""
     if not header or not rows:
         raise ValueError(f"{path}: no data")
     if any(len(row) != len(header) for row in rows):
@@ -24,6 +17,19 @@ def read_wrdata(path):
         raise ValueError(f"{path}: unparsed value ({error})") from None
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
+    return data
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector is written as two columns under one name, and is
+    returned as one complex array.
+    """
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    data = numeric_table(path, header, rows)
     columns = {}
     index = 0
     while index < len(header):
