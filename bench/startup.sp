@@ -38,6 +38,9 @@ rif       ifp ifn        10k
 
 xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
 
+* The runs with the LO take a 0.25 ns step limit, which ngspice finishes
+* faster than 1 ns with a 0.1 GHz LO because it rejects fewer steps.
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -47,7 +50,7 @@ option numdgt=10
 * 1 us ramp with the LO running
 reset
 save v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
-tran 1n 15u 0 1n uic
+tran 0.25n 15u 0 0.25n uic
 linearize v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
 wrdata startup_fast.txt v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
 
@@ -56,7 +59,7 @@ alterparam lo_en_at=6u
 alterparam lo_en_edge=0.1n
 reset
 save v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
-tran 1n 15u 0 1n uic
+tran 0.25n 15u 0 0.25n uic
 linearize v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
 wrdata startup_late_lo.txt v(ifp) v(ifn) v(xrx.vcm) v(xrx.ibuf) v(xrx.iif)
 

@@ -442,3 +442,13 @@ startup runs begin, the other configurations then run on three cores beside
 it, and the fault's row is on a model bench without the chain transient
 (64 s of CPU at tt against about 135 s).
 
+48. Start-up bench the longest run
+----------------------------------
+
+The startup bench at ss_cold was the longest single run of CI, 751 s of CPU
+alone on the machine, and it set the end of the receiver's configuration.
+Its two runs with the 0.1 GHz LO had a 1 ns step limit, which at this LO
+frequency makes ngspice reject many steps (note 41). With 0.25 ns the bench
+took 468 s at ss_cold and read 0.463 us against 0.467 us (extracted core,
+``signoff sim`` of both variants at ss_cold), so both runs use 0.25 ns.
+
