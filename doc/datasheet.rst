@@ -141,8 +141,8 @@ junction areas and estimated wire loads, so signoff labels a receiver row
 that contains them "on the schematic". This mix is called the extracted core
 below. Model figures come from the numpy model of section 4, whose block
 terms are simulated on the same netlists. Every figure of this section comes
-from one run of .ci/run of commit d573208 in a clean clone on 8 cores
-(1756 s of wall time, 148 CPU minutes), and the mismatch rows run on fixed
+from one run of .ci/run of commit ab3d7ba in a clean clone on 8 cores
+(1282 s of wall time, 140 CPU minutes), and the mismatch rows run on fixed
 seeds.
 
 The table gives every row of the specification with its limit, the value at
@@ -230,7 +230,7 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
    * - Start-up settling, supply ramps and a late LO
      - <= 10 us
      - 0.18 us
-     - 0.47 us (ss_cold)
+     - 0.46 us (ss_cold)
      - extracted core
    * - Model conversion gain against the transistors, 2 GHz
      - <= 1 dB
@@ -549,8 +549,9 @@ noise folded from the LO harmonics, the time variance of the switching
 mixer, and flicker noise chopped by the mixer. Every poly resistor was
 checked to make its thermal noise (one bridge unit reads 1.000 x sqrt(4kTR)).
 
-The table gives the estimate at the three corners, from ``make noise``
-(extracted core, top gain code, short at the port). The noise figure
+The table gives the estimate at the three corners, from ``make noise`` run
+on the tree of commit 10d032d (extracted core, top gain code, short at the
+port). The noise figure
 estimate includes the 50 ohm generator's own noise.
 
 .. list-table::

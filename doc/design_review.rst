@@ -244,7 +244,9 @@ once, took 1884 s and 190 CPU minutes, because runs that share a core cost
 more CPU time. The receiver's configuration now runs alone on every core
 until its startup runs begin, the other configurations then run on three
 cores beside it, and the planted fault reruns a model bench without the
-chain transient. In that run the longest single runs were startup and
+chain transient. With the startup bench's LO runs at a 0.25 ns step limit
+(failure note 48), .ci/run of commit ab3d7ba took 1282 s of wall time and
+140 CPU minutes. In that run the longest single runs were startup and
 compression (360 to 400 s of wall time each, all cores busy), the chain took
 about 245 s and each supply seed about 155 s. The table below is from the
 first circuit's schematic and was not taken again.
