@@ -638,12 +638,11 @@ an error term of -50.3 dB relative to the short.
 9. Misses and estimates
 -----------------------
 
-Every row of the specification is met at every corner, with the exceptions
-and limits below. Each stands in signoff/pending, which CI prints, unless it
-says otherwise.
+Every binding row of the specification is met at every corner. The stretch
+directivity of 25 dB is missed at ss_cold (24.11 dB), and as a stretch row it
+gates nothing. Two misses that no row judges stand in signoff/pending, which
+CI prints:
 
-- The stretch directivity of 25 dB is missed at ss_cold (24.11 dB). It is a
-  stretch row and gates nothing, so it is not on the pending list.
 - The model's compression curve is optimistic. Its P1dB lies 1.0 to 2.3 dB
   above the transistors' at every corner (section 4), because it takes the
   buffer's compression from a DC transfer curve, while the buffer compresses
@@ -654,6 +653,9 @@ says otherwise.
   duty cycle and current, the buffer's gain and the bias of its cascode
   replica, the IF amplifier's current and top-code gain, and the coupler's
   port and rfin match and its coupling at ss_cold.
+
+The figures are limited by what was simulated, as follows.
+
 - Wire resistance is not simulated, because extraction gives capacitance
   only. It is estimated for the bridge arms (section 8).
 - The top level is not drawn, so coupling between blocks is in no figure.
@@ -662,4 +664,6 @@ says otherwise.
   (schematic, ``make leakage-seeds``, doc/crossed_corners.rst).
 - The LO driver, IF amplifier and bias block are simulated from their
   schematics, with junction areas and estimated wire loads.
+- The model's mixer term is measured with the buffer and IF amplifier around
+  it, so its agreement with the chain is tight by construction (section 4).
 - Noise is an estimate from .noise (section 7).
