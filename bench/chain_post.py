@@ -33,17 +33,21 @@ def if_phasor(run, rf_hz, lo_hz):
                        others=(lo_hz, rf_hz))
 
 
+def incident_wave(run, rf_hz, lo_hz):
+    """Incident wave phasor at the shorted port, from its voltage and current."""
+    port_volt = tone_phasor(run["time"], run["v(port)"], rf_hz, *WINDOW, others=(lo_hz,))
+    port_amp = tone_phasor(run["time"], run["vshort#branch"], rf_hz, *WINDOW, others=(lo_hz,))
+    return (port_volt + 50 * port_amp) / 2
+
+
 def chain_figures(runs, rfin_off_ohm, rfin_on_ohm, supply_volt, rf_hz, lo_hz,
                   switch_delta_farad=SWITCH_DELTA_FARAD):
     """Gain, power and corrected reflection from the four chain runs."""
     if not 0 < lo_hz < rf_hz:
         raise ValueError("need 0 < LO < RF")
 
-    # incident wave at the shorted port
     short = runs["short"]
-    port_volt = tone_phasor(short["time"], short["v(port)"], rf_hz, *WINDOW, others=(lo_hz,))
-    port_amp = tone_phasor(short["time"], short["vshort#branch"], rf_hz, *WINDOW, others=(lo_hz,))
-    incident = (port_volt + 50 * port_amp) / 2
+    incident = incident_wave(short, rf_hz, lo_hz)
     readings = {name: if_phasor(run, rf_hz, lo_hz) for name, run in runs.items()}
 
     # supply power over the window

@@ -18,14 +18,17 @@ IF_HZ = RF_HZ - LO_HZ
 WINDOW = (30e-9, 130e-9)
 
 
+def level_point(run):
+    """Incident level (dBm) and IF amplitude of one compression run."""
+    volt = tone_phasor(run["time"], run["v(port)"], RF_HZ, *WINDOW, others=(LO_HZ,))
+    amp = tone_phasor(run["time"], run["vshort#branch"], RF_HZ, *WINDOW, others=(LO_HZ,))
+    output = tone_phasor(run["time"], run["v(ifp)"] - run["v(ifn)"], IF_HZ, *WINDOW)
+    return incident_dbm(volt, amp), abs(output)
+
+
 def sweep(folder, load, short_on):
-    points = []
-    for path in sorted(folder.glob(f"compression_{short_on}_*.txt")):
-        run = read_wrdata(path)
-        volt = tone_phasor(run["time"], run["v(port)"], RF_HZ, *WINDOW, others=(LO_HZ,))
-        amp = tone_phasor(run["time"], run["vshort#branch"], RF_HZ, *WINDOW, others=(LO_HZ,))
-        output = tone_phasor(run["time"], run["v(ifp)"] - run["v(ifn)"], IF_HZ, *WINDOW)
-        points.append((incident_dbm(volt, amp), abs(output)))
+    points = [level_point(read_wrdata(path))
+              for path in sorted(folder.glob(f"compression_{short_on}_*.txt"))]
     if len(points) < 3:
         raise SystemExit(f"compression_post: {len(points)} levels for the {load}")
     return points

@@ -17,9 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from chain_post import WINDOW as CHAIN_WINDOW, if_phasor  # noqa: E402
+from chain_post import if_phasor, incident_wave  # noqa: E402
+from compression_post import level_point  # noqa: E402
 from savor import read_wrdata, tone_phasor  # noqa: E402
-from savor.compression import compression_point, incident_dbm  # noqa: E402
+from savor.compression import compression_point  # noqa: E402
 from savor.large_signal import BufferCurve, SwingCurve, compression_curve  # noqa: E402
 from savor.receiver import (CODES, TERMINATIONS, TOP_CODE, Blocks, BridgeRuns,  # noqa: E402
                             ReceiverModel, gamma_of, pair_transfer)
@@ -54,7 +55,6 @@ IF_SOURCE          = 240.0
 SWEEP_POINTS       = ((0.11e9, 0.1e9), (0.5e9, 0.49e9), (1.0e9, 0.99e9), (2.01e9, 2.0e9))
 SWEEP_EMF          = (0.116, 0.231, 0.410, 0.651, 0.919, 1.458, 2.311)
 COMPRESSION_STOP   = 130e-9
-COMPRESSION_WINDOW = (30e-9, 130e-9)
 
 CODE_PINS = {0: ("0", "0"), 10: ("{vdd}", "0"), 20: ("0", "{vdd}")}
 
@@ -413,22 +413,8 @@ def swing_curve(run):
 
 def transistor_gain_db(run, rf_hz, lo_hz):
     """Chain conversion gain by the chain bench's own phasor method."""
-    time = column(run, "time")
-    port_volt = tone_phasor(time, column(run, "v(port)"), rf_hz, *CHAIN_WINDOW, others=(lo_hz,))
-    port_amp = tone_phasor(time, column(run, "vshort#branch"), rf_hz, *CHAIN_WINDOW,
-                           others=(lo_hz,))
-    incident = (port_volt + 50 * port_amp) / 2
-    return 20 * np.log10(abs(if_phasor(run, rf_hz, lo_hz)) / abs(incident))
-
-
-def compression_point_of(run):
-    time = column(run, "time")
-    volt = tone_phasor(time, column(run, "v(port)"), RF_HZ, *COMPRESSION_WINDOW, others=(LO_HZ,))
-    amp = tone_phasor(time, column(run, "vshort#branch"), RF_HZ, *COMPRESSION_WINDOW,
-                      others=(LO_HZ,))
-    output = tone_phasor(time, column(run, "v(ifp)") - column(run, "v(ifn)"), IF_HZ,
-                         *COMPRESSION_WINDOW)
-    return incident_dbm(volt, amp), abs(output)
+    reading = if_phasor(run, rf_hz, lo_hz)
+    return 20 * np.log10(abs(reading) / abs(incident_wave(run, rf_hz, lo_hz)))
 
 
 # ----------------------------------------------------------------------------
@@ -580,7 +566,7 @@ def write_sweep(folder, model, buffer_dc, swing_dc, chain_runs, compression_runs
 
     rows = []
     for name, short_on in (("short", 1), ("open", 0)):
-        points = [compression_point_of(run) for run in compression_runs[short_on]]
+        points = [level_point(run) for run in compression_runs[short_on]]
         p1db, compressed = compression_point(points)
         print(f"transistor_p1db_{name}_dbm = {p1db:.3f} (compressed {int(compressed)})")
         for level, output in points:
