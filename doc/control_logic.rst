@@ -138,8 +138,9 @@ assertion on. It prints ``unknown_outputs``, the number of samples that are X
 or Z.
 
 The planted fault tests/faults/ready_not_restarted.patch ties the restart of
-the long wait to the fall of lo_en. With it applied the logic bench printed
-``failures = 16198``, and without it ``failures = 0``.
+the long wait to the fall of lo_en. In the faults check of the CI run of
+commit 0c1d839 (RTL in Icarus), the logic bench printed ``failures = 16198``
+with it applied, and ``failures = 0`` without it.
 
 5. Implementation
 -----------------
