@@ -8,7 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 BENCHES  := directivity chain compression supply leakage termination stability startup
 PYTHON   ?= python3
 
-.PHONY: chain test pytest signoff layout extract rtl logic flow noise model-sweep plots pictures crossed leakage-seeds load-step dc latch cputime lock
+.PHONY: deps chain test pytest signoff layout extract rtl logic flow noise model-sweep plots pictures crossed leakage-seeds load-step dc latch cputime lock
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner
@@ -18,12 +18,25 @@ chain: extract
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
+# Python packages, installed once for each change of requirements.txt
+# ----------------------------------------------------------------------------
+
+DEPS_STAMP := build/requirements.stamp
+
+deps: $(DEPS_STAMP)
+
+$(DEPS_STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ----------------------------------------------------------------------------
 # What CI runs
 # ----------------------------------------------------------------------------
 
 test: pytest layout extract rtl signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # The receiver's configuration starts first, on every core. signoff starts
@@ -57,7 +70,7 @@ signoff:
 
 LAYOUTS := $(wildcard layout/savor_*.py)
 
-layout:
+layout: deps
 	@mkdir -p build/gds
 	@for script in $(LAYOUTS); do \
 	  echo "== $$script"; \

@@ -60,7 +60,7 @@ foreach short_on 1 0
     alterparam emf=$level
     reset
     save v(ifp) v(ifn) v(port) vshort#branch
-    tran 5p 130n 0 10p
+    tran 5p 160n 0 10p
     linearize v(ifp) v(ifn) v(port) vshort#branch
     wrdata compression_{$short_on}_{$level}.txt v(ifp) v(ifn) v(port) vshort#branch
   end

@@ -15,7 +15,8 @@ from savor.compression import compression_point, incident_dbm  # noqa: E402
 RF_HZ = 2.01e9
 LO_HZ = 2.0e9
 IF_HZ = RF_HZ - LO_HZ
-WINDOW = (30e-9, 130e-9)
+# one IF period, after the LO driver's input bias has settled (50 to 60 ns)
+WINDOW = (60e-9, 160e-9)
 
 
 def level_point(run):

@@ -40,6 +40,10 @@ let offset_mv = abs(if_cm_v - vcm_v)*1e3
 echo "if_cm_v = $&if_cm_v"
 echo "vcm_v = $&vcm_v"
 echo "latch_offset_mv = $&offset_mv"
+let ibuf_v = v(xrx.ibuf)
+let iif_v = v(xrx.iif)
+echo "ibuf_v = $&ibuf_v"
+echo "iif_v = $&iif_v"
 .endc
 
 .end

@@ -44,10 +44,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(port)
+save v(port) v(xrx.lop) v(xrx.lon)
 tran 5p 150n 0 10p
-linearize v(port)
-wrdata leakage_port.txt v(port)
+linearize v(port) v(xrx.lop) v(xrx.lon)
+wrdata leakage_port.txt v(port) v(xrx.lop) v(xrx.lon)
 .endc
 
 .end

@@ -12,17 +12,29 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from savor import read_wrdata, tone_phasor  # noqa: E402
+from savor.alive import LO_SWING_MIN_V, lo_swing  # noqa: E402
 
 LO_HZ = 2.0e9
 WINDOW = (50e-9, 150e-9)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    run = read_wrdata(folder / "leakage_port.txt")
+def leakage_figures(run):
+    """LO power at the port, dBm, and the weaker gate's LO fundamental, V."""
     volt = tone_phasor(run["time"], run["v(port)"], LO_HZ, *WINDOW, others=(2 * LO_HZ,))
     power_w = abs(volt) ** 2 / (2 * 50)
-    print(f"lo_dbm = {10 * np.log10(power_w * 1e3):.2f}")
+    swing = lo_swing(run["time"], [run["v(xrx.lop)"], run["v(xrx.lon)"]], LO_HZ, *WINDOW)
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10(power_w * 1e3), swing
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    lo_dbm, swing = leakage_figures(read_wrdata(folder / "leakage_port.txt"))
+    print(f"lo_swing_v = {swing:.3f}")
+    # a driver that stops toggling leaks nothing, so its reading is no figure
+    if swing < LO_SWING_MIN_V:
+        sys.exit(f"LO at the mixer gates {swing:.3f} V, below {LO_SWING_MIN_V} V")
+    print(f"lo_dbm = {lo_dbm:.2f}")
 
 
 if __name__ == "__main__":

@@ -50,10 +50,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(ifp) v(ifn) v(vdd)
+save v(ifp) v(ifn) v(vdd) v(xrx.vcm) v(xrx.lop) v(xrx.lon)
 tran 50p 1.2u 0 20p
-linearize v(ifp) v(ifn) v(vdd)
-wrdata supply_tones.txt v(ifp) v(ifn) v(vdd)
+linearize v(ifp) v(ifn) v(vdd) v(xrx.vcm) v(xrx.lop) v(xrx.lon)
+wrdata supply_tones.txt v(ifp) v(ifn) v(vdd) v(xrx.vcm) v(xrx.lop) v(xrx.lon)
 .endc
 
 .end

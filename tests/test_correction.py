@@ -364,3 +364,42 @@ def test_script_missing_or_garbled_input_fails(tmp_path, name, text):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert not (tmp_path / "electrode.s1p").exists()
+
+
+# ----------------------------------------------------------------------------
+# Shapes and finite readings
+# ----------------------------------------------------------------------------
+
+def test_band_reading_at_one_frequency_fails():
+    actual = standard_reflections(BAND, RFIN_OFF, RFIN_ON)
+    measured = band_readings(actual, band_terms())
+    measured["air"] = measured["air"][3]
+    with pytest.raises(ValueError, match="different frequencies"):
+        error_terms(measured, actual)
+    measured = band_readings(actual, band_terms())
+    actual["short"] = -1.0
+    with pytest.raises(ValueError, match="different frequencies"):
+        error_terms(measured, actual)
+
+
+def test_scalar_readings_with_one_point_arrays_solve():
+    actual = {name: np.atleast_1d(value) for name, value in standards().items()}
+    measured = {name: complex(reading(value[0])) for name, value in actual.items()}
+    terms = error_terms(measured, actual)
+    assert abs(terms.directivity[0] - E00) < 1e-9
+
+
+@pytest.mark.parametrize("name", ["short", "air", "load"])
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_non_finite_reading_names_standard(name, bad):
+    actual = standard_reflections(BAND, RFIN_OFF, RFIN_ON)
+    measured = band_readings(actual, band_terms())
+    measured[name] = measured[name].copy()
+    measured[name][2] = bad
+    with pytest.raises(ValueError, match=f"{name}: non-finite raw reading"):
+        error_terms(measured, actual)
+    measured = band_readings(actual, band_terms())
+    actual[name] = actual[name].copy()
+    actual[name][-1] = bad
+    with pytest.raises(ValueError, match=f"{name}: non-finite known reflection"):
+        error_terms(measured, actual)

@@ -61,11 +61,20 @@ def error_terms(measured, actual):
 
     readings = [_band(measured[name]) for name in STANDARDS]
     known = [_band(actual[name]) for name in STANDARDS]
-    try:
-        stacked = np.array(np.broadcast_arrays(*readings, *known))
-    except ValueError:
-        raise ValueError("standards cover different frequencies") from None
-    readings, known = stacked[:3], stacked[3:]
+
+    # A reading at one frequency must not be spread across a band, so shapes
+    # are compared as given rather than broadcast.
+    shapes = {value.shape for value in readings + known}
+    if len(shapes) != 1:
+        raise ValueError("standards cover different frequencies: shapes "
+                         + ", ".join(f"{name} {reading.shape}/{value.shape}"
+                                     for name, reading, value in zip(STANDARDS, readings, known)))
+    for name, reading, value in zip(STANDARDS, readings, known):
+        if not np.all(np.isfinite(reading)):
+            raise ValueError(f"{name}: non-finite raw reading")
+        if not np.all(np.isfinite(value)):
+            raise ValueError(f"{name}: non-finite known reflection")
+    readings, known = np.array(readings), np.array(known)
 
     # one 3 x 3 system for each frequency
     matrix = np.stack([np.ones_like(known), known * readings, -known], axis=-1)

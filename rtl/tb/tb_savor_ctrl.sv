@@ -129,6 +129,32 @@ module tb_savor_ctrl;
   end
 
   // --------------------------------------------------------------------------
+  // Output changes between edges
+  // --------------------------------------------------------------------------
+
+  // Every output is a flop, so it may change only at a rising clock edge or
+  // when reset is asserted. The sampled comparison above misses a glitch that
+  // is gone by the falling edge, so any other change counts as a failure.
+  realtime     last_rise  = -1.0;
+  realtime     last_reset = -1.0;
+  int unsigned glitches   = 0;
+
+  always @(posedge clk) last_rise = $realtime;
+  always @(negedge rst_n) last_reset = $realtime;
+
+  always @(g10, g20, term_en, lo_en, ready) begin
+    if ($realtime != last_rise && $realtime != last_reset) begin
+      failures++;
+      glitches++;
+      if (reported < 20) begin
+        reported++;
+        $display("change between edges at %0t: outputs g10 g20 term_en lo_en ready %b%b%b%b%b",
+                 $realtime, g10, g20, term_en, lo_en, ready);
+      end
+    end
+  end
+
+  // --------------------------------------------------------------------------
   // Directed helpers
   // --------------------------------------------------------------------------
 
@@ -286,6 +312,7 @@ module tb_savor_ctrl;
     random_run();
     cycles(2 * LoWait);
     $display("cycles: %0d", cycle);
+    $display("changes between edges: %0d", glitches);
     expect_covered("resets", random_resets);
     expect_covered("ready rises", ready_rises);
     expect_covered("lo_en rises during a wait", lo_rises_waiting);
