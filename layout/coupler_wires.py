@@ -8,6 +8,8 @@ import os
 import sys
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import spsolve as sparse_solve
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import savor_coupler as layout  # noqa: E402
@@ -25,12 +27,17 @@ CUT_VIA1   = 4.5
 CUT_VIA2   = 3.41
 CUT_VIA3   = 3.41
 
-UNIT_OHM   = {"A": 400.0, "B": 400.0, "R": 408.0}
+# res_high_po_5p73 at tt, end and body per um of length (the kit's model)
+END_OHM    = 68.05
+POLY_OHM   = 56.46
+UNIT_OHM   = {kind: END_OHM + POLY_OHM * layout.length_of(kind) / 1000 for kind in "ABR"}
 ARMS       = {"A": ("rfin", "port"), "B": ("rfin", "ref"), "R": ("ref", "vss")}
-CLASSES    = ["head cuts", "head met1", "straps", "met3 spines", "via3",
+CLASSES    = ["head cuts", "head met1", "straps", "strap met4", "met3 spines", "via3",
               "met4 rfin spine", "met4 vss rail"]
-SHEETS     = {"head met1": SHEET_MET1, "straps": SHEET_MET3, "met3 spines": SHEET_MET3,
-              "met4 rfin spine": SHEET_MET4, "met4 vss rail": SHEET_MET4}
+SHEETS     = {"head met1": SHEET_MET1, "straps": SHEET_MET3, "strap met4": SHEET_MET4,
+              "met3 spines": SHEET_MET3, "met4 rfin spine": SHEET_MET4,
+              "met4 vss rail": SHEET_MET4}
+LADDER_STEP = 500     # nm between via3 rows of the met4 ladder
 
 
 def head_elements(column, kind):
@@ -61,12 +68,50 @@ def head_elements(column, kind):
     return elements
 
 
+def strap_elements(column, kind, strap, net, ys):
+    """Met3 strap between its taps, and met4 above it joined by via3 rows.
+
+    The two layers are kept apart as a ladder, because current changes layer
+    over a few microns at each end of the met4 and at the rfin spine's gap.
+    """
+    (x0, x1) = strap
+    elements = []
+    doubled = layout.doubled_spans(column, net)
+    points = set(ys)
+    for _, low, _, high in doubled:
+        points |= set(range(low, high, LADDER_STEP)) | {high}
+    points = sorted(points)
+
+    def over(y):
+        return [span for span in doubled if span[1] <= y <= span[3]]
+
+    for low, high in zip(points, points[1:]):
+        elements.append((("strap", column, net, low), ("strap", column, net, high),
+                         SHEET_MET3 * (high - low) / (x1 - x0), "straps", kind))
+        inside = [span for span in over(low) if span in over(high)]
+        if inside:
+            left, _, right, _ = inside[0]
+            elements.append((("met4", column, net, low), ("met4", column, net, high),
+                             SHEET_MET4 * (high - low) / (right - left), "strap met4", kind))
+    across = layout.cut_count(x1 - x0, 200, 400, 90)
+    for index, y in enumerate(points):
+        spans = over(y)
+        if not spans:
+            continue
+        _, low, _, high = spans[0]
+        below = points[index - 1] if index and points[index - 1] >= low else y
+        above = points[index + 1] if index + 1 < len(points) and points[index + 1] <= high else y
+        rows = max((above - below) / 2 / 400, 1 / 400)
+        elements.append((("strap", column, net, y), ("met4", column, net, y),
+                         CUT_VIA3 / (across * rows), "via3", kind))
+    return elements
+
+
 def network():
     elements = []
     spine_taps = {"port": [], "ref": [], "rfin": [], "vss": []}
-    port_y = sum(layout.SPINE_BOTTOM) // 2
-    junction_y = {"port": port_y, "ref": layout.rotate_y(port_y),
-                  "rfin": layout.CENTRE_Y, "vss": sum(layout.RAIL_BOTTOM) // 2}
+    pads = {net: (x, y) for net, _, x, y in layout.pin_pads()}
+    junction_y = {net: y for net, (_, y) in pads.items()}
 
     for column, kind in enumerate(layout.COLUMNS):
         if kind == "D":
@@ -77,20 +122,15 @@ def network():
         elements += head_elements(column, kind)
 
         for (x0, x1), net in layout.straps_of(column):
-            ys = sorted({node[3] for node in (e[1] for e in elements)
-                         if node[0] == "strap" and node[1] == column and node[2] == net}
-                        | {junction_y[net]})
+            ys = {node[3] for node in (e[1] for e in elements)
+                  if node[0] == "strap" and node[1] == column and node[2] == net}
+            ys.add(junction_y[net])
+            elements += strap_elements(column, kind, (x0, x1), net, ys)
             doubled = layout.doubled_spans(column, net)
-            for low, high in zip(ys, ys[1:]):
-                # met4 laid over a strap runs in parallel with it
-                squares = (high - low) / (x1 - x0)
-                for left, y0, right, y1 in doubled:
-                    covered = max(0, min(high, y1) - max(low, y0))
-                    squares -= covered / (x1 - x0) - covered / (x1 - x0 + right - left)
-                elements.append((("strap", column, net, low), ("strap", column, net, high),
-                                 SHEET_MET3 * squares, "straps", kind))
             tap = ("strap", column, net, junction_y[net])
-            # the vss met4 over an Rref strap joins the rail itself
+            # the vss met4 over an Rref strap is part of the rail
+            if net == "vss" and doubled:
+                tap = ("met4", column, net, junction_y[net])
             if net == "rfin" or (net == "vss" and not doubled):
                 overlap = layout.RFIN_BAND if net == "rfin" else layout.RAIL_BOTTOM
                 count = layout.cut_count(x1 - x0, 200, 400, 90) * \
@@ -107,7 +147,7 @@ def network():
     plate = layout.rail_plate()
     for net, taps in spine_taps.items():
         width, sheet, name = spine_width[net]
-        points = sorted({x for x, _, _ in taps} | {layout.CENTRE_X})
+        points = sorted({x for x, _, _ in taps} | {pads[net][0]})
         for low, high in zip(points, points[1:]):
             squares = (high - low) / width
             if net == "vss":
@@ -118,28 +158,52 @@ def network():
                              sheet * squares, name, "all"))
         for x, node, kind in taps:
             elements.append((node, ("spine", net, x), 1e-6, "link", kind))
-    pins = {net: ("spine", net, layout.CENTRE_X) for net in spine_taps}
+    pins = {net: ("spine", net, pads[net][0]) for net in spine_taps}
+    check_connected(elements, pins)
     return elements, pins
+
+
+def check_connected(elements, pins):
+    """Fail on any resistor head that no wire joins to its pin."""
+    neighbours = {}
+    for a, b, _, name, _ in elements:
+        if name != "units":
+            neighbours.setdefault(a, []).append(b)
+            neighbours.setdefault(b, []).append(a)
+    reached = set(pins.values())
+    frontier = list(reached)
+    while frontier:
+        node = frontier.pop()
+        for other in neighbours.get(node, []):
+            if other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    heads = {node for e in elements if e[3] == "units" for node in e[:2]}
+    loose = sorted(heads - reached, key=str)
+    if loose:
+        raise ValueError(f"{len(loose)} resistor heads reach no pin, first {loose[0]}")
 
 
 def solve(elements, injections, grounds, scale=1.0):
     """Node voltages for current injections, with the given nodes grounded through resistors."""
     nodes = sorted({e[0] for e in elements} | {e[1] for e in elements}, key=str)
     index = {node: i for i, node in enumerate(nodes)}
-    conductance = np.eye(len(nodes)) * 1e-9
-    current = np.zeros(len(nodes))
+    rows, columns, values = list(range(len(nodes))), list(range(len(nodes))), [1e-9] * len(nodes)
     for a, b, ohm, name, _ in elements:
         g = 1 / (ohm if name in ("units", "link") else ohm * scale)
         i, j = index[a], index[b]
-        conductance[i, i] += g
-        conductance[j, j] += g
-        conductance[i, j] -= g
-        conductance[j, i] -= g
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [g, g, -g, -g]
     for node, ohm in grounds:
-        conductance[index[node], index[node]] += 1 / ohm
+        rows.append(index[node])
+        columns.append(index[node])
+        values.append(1 / ohm)
+    current = np.zeros(len(nodes))
     for node, amps in injections:
         current[index[node]] += amps
-    voltage = np.linalg.solve(conductance, current)
+    conductance = sparse.csc_matrix((values, (rows, columns)), shape=(len(nodes), len(nodes)))
+    voltage = sparse_solve(conductance, current)
     return {node: voltage[index[node]] for node in nodes}
 
 
@@ -163,6 +227,13 @@ def bridge(elements, pins, load_ohm, scale):
     return voltage[pins["port"]] - voltage[pins["ref"]]
 
 
+def balance(elements, pins, scale=1.0):
+    """Port load in ohm that nulls the bridge output."""
+    low = bridge(elements, pins, 50.0, scale)
+    high = bridge(elements, pins, 51.0, scale)
+    return 50.0 - low / (high - low)
+
+
 def main():
     elements, pins = network()
 
@@ -180,18 +251,17 @@ def main():
         print(f"{name:<18}" + "".join(f"{totals[k][name] / sheet:>15.2f}" for k in ARMS))
     print()
 
-    def balance(scale):
-        low = bridge(elements, pins, 50.0, scale)
-        high = bridge(elements, pins, 51.0, scale)
-        return 50.0 - low / (high - low)
-
     # The ideal bridge keeps its wires at a thousandth rather than zero, because
     # zero-ohm branches beside the 400 ohm units leave the matrix ill conditioned.
     short = bridge(elements, pins, 1e-6, 1.0)
     error = bridge(elements, pins, 50.0, 1.0) - bridge(elements, pins, 50.0, 1e-3)
     print(f"arm_imbalance_mohm = {round(1e3 * (wire['A'] - wire['B']), 1) + 0.0:.1f}")
-    print(f"balance_shift_mohm = {1e3 * (balance(1.0) - balance(1e-3)):.1f}")
+    shift = balance(elements, pins) - balance(elements, pins, 1e-3)
+    print(f"balance_shift_mohm = {1e3 * shift:.1f}")
     print(f"directivity_error_db = {20 * math.log10(abs(error / short)):.1f}")
+    print()
+    for net, layer, x, y in layout.pin_pads():
+        print(f"pin {net:<5} met{layer[0] - 67} pad at ({x / 1000:.3f}, {y / 1000:.3f}) um")
 
 
 if __name__ == "__main__":

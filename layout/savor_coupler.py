@@ -14,8 +14,8 @@ from layers import (TAP, POLY, POLYRES, LICON, LI, MCON, MET1, VIA1, MET2, VIA2,
 # Geometry, integer nm
 # ----------------------------------------------------------------------------
 WIDTH      = 5730     # unit body width, the kit's 5p73 model
-LENGTH_A   = 5780     # Ra, Rb and ring dummies, 400 ohm
-LENGTH_R   = 5920     # Rref and port dummies, 408 ohm
+LENGTH_A   = 5730     # Ra, Rb and ring dummies, 397 ohm
+LENGTH_R   = 5870     # Rref and port dummies, 405 ohm
 HEAD       = 2080
 PITCH_X    = 6210     # the kit generator's pitch
 PITCH_Y    = 10560
@@ -27,10 +27,12 @@ STRAP_WIDE = 2595     # Rref straps, with met4 above, and the port dummies'
 STRAP_EDGE = 15
 SPINE      = 5100     # port and ref spines, met3
 RAIL       = 5500     # vss rail, met4
+TOP_RAIL   = 1500     # top vss rail, met4, sized for equal port and ref loading
 RFIN_SPINE = 3000     # rfin spine, met4
 GAP_WIDE   = 400      # met3 and met4 spacing beside wires over 3 um
 TAP_GAP    = 600
 TAP_WIDTH  = 410
+PIN_PAD    = 2000
 
 CENTRE_X = ((len(COLUMNS) - 1) * PITCH_X + WIDTH) // 2
 CENTRE_Y = (ROWS - 1) * PITCH_Y // 2
@@ -100,6 +102,30 @@ def strap_span(kind, net):
     if kind == "A":
         return low_head[1][0], high_head[1][1]
     return low_head[0][0], high_head[0][1]
+
+
+def top_rail():
+    """Met4 boxes of the top vss rail, the bottom rail turned about the centre.
+
+    It stops short of the Rref columns' ref met4, so every Rb strap passes
+    under vss as every Ra strap does at the bottom.
+    """
+    x0 = column_x(-1) + 50
+    y0 = rotate_y(sum(RAIL_BOTTOM) // 2) - TOP_RAIL // 2
+    y1 = y0 + TOP_RAIL
+    ref_met4 = [span for column in range(len(COLUMNS)) for span in doubled_spans(column, "ref")]
+    left = min(span[0] for span in ref_met4) - GAP_WIDE
+    right = max(span[2] for span in ref_met4) + GAP_WIDE
+    return [(x0, y0, left, y1), (right, y0, rotate_x(x0), y1)]
+
+
+def pin_pads():
+    """Connection point of each pin, its net, layer and centre."""
+    port_y = sum(SPINE_BOTTOM) // 2
+    return [("rfin", MET4, CENTRE_X, CENTRE_Y),
+            ("port", MET3, CENTRE_X, port_y),
+            ("ref", MET3, CENTRE_X, rotate_y(port_y)),
+            ("vss", MET4, CENTRE_X, sum(RAIL_BOTTOM) // 2)]
 
 
 def rail_plate():
@@ -249,6 +275,8 @@ def main():
     ring_x1 = column_x(-1) + WIDTH - 50
     ring_y0 = RAIL_BOTTOM[0]
     box(MET4, ring_x0, ring_y0, rotate_x(ring_x0), RAIL_BOTTOM[1])
+    for rail in top_rail():
+        box(MET4, *rail)
     box(MET4, *rail_plate())
     for x0, x1 in ((ring_x0, ring_x1), (rotate_x(ring_x1), rotate_x(ring_x0))):
         box(MET4, x0, ring_y0, x1, rotate_y(ring_y0))
@@ -301,12 +329,15 @@ def main():
     # ------------------------------------------------------------------------
     # Pins
     # ------------------------------------------------------------------------
-    # rfin must be fed at the centre of its spine, the one point that keeps the
-    # two arms equal. vss is taken at the rail centre, between the Rref columns.
-    label("rfin", MET4, CENTRE_X, CENTRE_Y)
-    label("port", MET3, CENTRE_X, sum(SPINE_BOTTOM) // 2)
-    label("ref", MET3, CENTRE_X, rotate_y(sum(SPINE_BOTTOM) // 2))
-    label("vss", MET4, CENTRE_X, sum(RAIL_BOTTOM) // 2)
+    # The level above connects only on these pads. The balance holds for
+    # rfin at the centre of its spine and for port and ref at points turned
+    # about the array centre.
+    for net, layer, x, y in pin_pads():
+        pin = PIN[layer]
+        cell.add(gdstk.rectangle(((x - PIN_PAD // 2) / 1000, (y - PIN_PAD // 2) / 1000),
+                                 ((x + PIN_PAD // 2) / 1000, (y + PIN_PAD // 2) / 1000),
+                                 layer=pin[0], datatype=pin[1]))
+        label(net, layer, x, y)
 
     os.makedirs("build/gds", exist_ok=True)
     library.write_gds("build/gds/savor_coupler.gds")
