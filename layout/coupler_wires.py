@@ -234,6 +234,34 @@ def balance(elements, pins, scale=1.0):
     return 50.0 - low / (high - low)
 
 
+def wired_netlist(lines, arm_ohm, rref_ohm):
+    """An extracted coupler with each arm's wiring put in series, half at each end."""
+    series = {frozenset(("rfin", "port")): ("a", arm_ohm), frozenset(("rfin", "ref")): ("b", arm_ohm),
+              frozenset(("ref", "vss")): ("r", rref_ohm)}
+    found = set()
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X") and "res_high_po" in line:
+            tag = series.get(frozenset(fields[1:3]))
+            if tag and fields[1] != fields[2]:
+                found.add(tag[0])
+                fields[1:3] = [f"{net}_{tag[0]}" for net in fields[1:3]]
+                line = " ".join(fields)
+        if line.startswith(".ends"):
+            if found != {"a", "b", "r"}:
+                raise ValueError(f"arms found in the netlist: {sorted(found)}, need a, b and r")
+            for (first, second), (tag, ohm) in zip((("rfin", "port"), ("rfin", "ref"), ("ref", "vss")),
+                                                 series.values()):
+                out.append(f"Rwire_{tag}1 {first} {first}_{tag} {ohm / 2:.6g}")
+                out.append(f"Rwire_{tag}2 {second}_{tag} {second} {ohm / 2:.6g}")
+            found.add("ends")
+        out.append(line)
+    if "ends" not in found:
+        raise ValueError("no .ends in the netlist")
+    return out
+
+
 def main():
     elements, pins = network()
 
@@ -258,6 +286,13 @@ def main():
     print(f"arm_imbalance_mohm = {round(1e3 * (wire['A'] - wire['B']), 1) + 0.0:.1f}")
     shift = balance(elements, pins) - balance(elements, pins, 1e-3)
     print(f"balance_shift_mohm = {1e3 * shift:.1f}")
+    # Rref's share is the balance shift itself, so the lumped netlist moves the
+    # balance exactly as the full network does.
+    if len(sys.argv) == 3:
+        with open(sys.argv[1]) as source:
+            lines = wired_netlist(source.read().splitlines(), wire["A"], shift)
+        with open(sys.argv[2], "w") as target:
+            target.write("\n".join(lines) + "\n")
     print(f"directivity_error_db = {20 * math.log10(abs(error / short)):.1f}")
     print()
     for net, layer, x, y in layout.pin_pads():

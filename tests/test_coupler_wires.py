@@ -105,3 +105,41 @@ def test_pin_pads_sit_at_the_centre():
     assert pads["rfin"] == (layout.CENTRE_X, layout.CENTRE_Y)
     assert pads["port"][0] == pads["ref"][0] == layout.CENTRE_X
     assert pads["port"][1] == layout.rotate_y(pads["ref"][1])
+
+
+# ----------------------------------------------------------------------------
+# Extracted netlist with the wiring in series
+# ----------------------------------------------------------------------------
+
+EXTRACTED = """* savor_coupler, extracted by Magic
+.subckt savor_coupler rfin port ref vss
+X0 ref vss vss sky130_fd_pr__res_high_po_5p73 l=5.87
+X1 rfin port vss sky130_fd_pr__res_high_po_5p73 l=5.73
+X2 ref rfin vss sky130_fd_pr__res_high_po_5p73 l=5.73
+X3 port port vss sky130_fd_pr__res_high_po_5p73 l=5.87
+C0 port vss 1f
+.ends
+""".splitlines()
+
+
+def test_wired_netlist_puts_each_arm_in_series():
+    lines = wires.wired_netlist(EXTRACTED, 0.5, 0.3)
+    assert "X0 ref_r vss_r vss sky130_fd_pr__res_high_po_5p73 l=5.87" in lines
+    assert "X1 rfin_a port_a vss sky130_fd_pr__res_high_po_5p73 l=5.73" in lines
+    assert "X2 ref_b rfin_b vss sky130_fd_pr__res_high_po_5p73 l=5.73" in lines
+    assert "X3 port port vss sky130_fd_pr__res_high_po_5p73 l=5.87" in lines
+    assert "Rwire_a2 port_a port 0.25" in lines
+    assert "Rwire_b2 ref_b ref 0.25" in lines
+    assert "Rwire_r1 ref ref_r 0.15" in lines
+    assert "Rwire_r2 vss_r vss 0.15" in lines
+    assert lines[-1] == ".ends"
+
+
+def test_wired_netlist_needs_every_arm():
+    with pytest.raises(ValueError, match="need a, b and r"):
+        wires.wired_netlist([line for line in EXTRACTED if not line.startswith("X0")], 0.5, 0.3)
+
+
+def test_wired_netlist_needs_its_end():
+    with pytest.raises(ValueError, match="no .ends"):
+        wires.wired_netlist(EXTRACTED[:-1], 0.5, 0.3)
