@@ -14,7 +14,8 @@ below cross supply, temperature and passives against those pairs inside the
 specified ranges (1.62 to 1.98 V, -40 to 85 C). They are kept in
 signoff/outside/savor_crossed.toml, which CI does not run, and ``make
 crossed`` runs them. They were run twice: on the first circuit's schematic
-before the core was drawn, and again on the extracted core.
+before the core was drawn, and again on the extracted core. Directivity ran
+a third time once the bridge was centred.
 
 .. list-table::
    :header-rows: 1
@@ -226,13 +227,80 @@ The chain and compression benches gave the figures below, from the same run.
      - 16.70
 
 Directivity at ff_hot_high_passives is the thinnest figure, 0.89 dB above
-the limit. The extraction carries no wire resistance, and the coupler's
-estimated 0.29 ohm shift of the bridge balance (layout/coupler_wires.py)
-lowers directivity where the resistors run high, by about 0.3 dB at ss_cold,
-so this crossing keeps a margin of roughly 0.6 dB once wiring is counted.
-That is an estimate, not a simulation.
+the limit, with the bridge balanced at 51 ohm. Section 4 gives directivity
+with the bridge centred, and with the coupler's wiring counted.
 
-4. LO leakage over mismatch
+4. Directivity with the centred bridge
+--------------------------------------
+
+The Rref units were then shortened so that ss_cold and ff_hot read alike on
+the extracted coupler, which puts the balance at about 50.6 ohm. Every arm
+unit was shortened by the same 50 nm, so the ratio of Rref to Rb, and with it
+the coupler's coupling at tt, stayed where it was (-3.498 dB against at least
+-3.5 dB). The directivity bench ran at commit e2cda56 with the four core blocks
+extracted and the LO driver, IF amplifier and bias block on the schematic::
+
+    signoff sim signoff/outside/savor_crossed.toml directivity -j 2 \
+        --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives,tt_cold_low_passives,tt_hot_high_passives
+
+At the same commit ``signoff sim signoff/savor.toml directivity --corner
+tt,ss_cold,ff_hot -j 2`` gives 42.58, 24.61 and 24.57 dB at tt, ss_cold and
+ff_hot, against 39.15, 24.11 and 25.14 dB at the 51 ohm balance.
+
+Extraction gives capacitance only. For the last column the coupler's
+estimated wiring (layout/coupler_wires.py) is put in series with its units,
+0.526 ohm in each of Ra and Rb and 0.318 ohm in the Rref arm, which is the
+estimate's shift of the balance. The metal keeps its tt value at every
+corner. ``python3 layout/coupler_wires.py EXTRACTED OUT`` writes that netlist
+from the extracted coupler (``signoff extract signoff/savor_coupler.toml
+savor_coupler``), and the same command ran on a copy of the configuration
+that takes it as the coupler's extracted netlist. With it the locked corners
+read 39.42, 24.18 and 25.11 dB.
+
+The table gives directivity in dB against the limit of 20 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Balanced at 51 ohm, section 3
+     - Centred, extracted
+     - Centred, estimated wiring added
+   * - ss_cold_high_supply
+     - 24.11
+     - 24.61
+     - 24.18
+   * - ff_hot_low_supply
+     - 25.14
+     - 24.57
+     - 25.12
+   * - ss_cold_low_passives
+     - 21.30
+     - 20.92
+     - 21.29
+   * - ff_hot_high_passives
+     - 20.89
+     - 21.22
+     - 20.94
+   * - tt_cold_low_passives
+     - 21.40
+     - 21.02
+     - 21.40
+   * - tt_hot_high_passives
+     - 20.98
+     - 21.32
+     - 21.03
+
+The crossings of the resistors against temperature stay between 20.9 and
+21.4 dB, because centring moves the balance by about 0.4 ohm, far less than
+the resistors move there. On the extracted core the thinnest is now
+ss_cold_low_passives, 0.92 dB above the limit. The estimated wiring raises
+the balance by 0.32 ohm and undoes most of the centring, so with it
+ff_hot_high_passives is again the thinnest, at 20.94 dB. The supply
+crossings follow the locked corner whose resistors and temperature they
+share.
+
+5. LO leakage over mismatch
 ---------------------------
 
 The schematic of the mixer and LO driver is symmetric, so LO leakage at the
