@@ -38,12 +38,14 @@ class Drawing:
             self.box(LICON, x, y, x + 170, y + 170)
         li_y0, li_y1 = licons[0] - 100, licons[-1] + 270
         self.box(LI, x, li_y0, x + 170, li_y1)
-        for y in spread(li_y0 + 20, li_y1 - 20, 170, 360):
+        mcons = spread(li_y0 + 20, li_y1 - 20, 170, 360)
+        for y in mcons:
             self.box(MCON, x, y, x + 170, y + 170)
         if wide:
             self.box(MET1, x - 60, met1_y0, x + 230, met1_y1)
         else:
             self.box(MET1, x - 30, met1_y0, x + 200, met1_y1)
+        return len(mcons)
 
     def tap_strip(self, x0, y0, x1, y1):
         """p-tap with one row of contacts along its longer side."""

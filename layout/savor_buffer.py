@@ -20,31 +20,31 @@ OUTPUT = Path("build/gds") / f"{CELL}.gds"
 
 PAIR_Y        = 0
 PAIR_WIDTH    = 10000
-TAIL_Y        = -15800
+TAIL_Y        = -17400
 TAIL_WIDTH    = 12000
 CASCODE_Y     = 13500
 CASCODE_WIDTH = 10000
 
-SOURCEN_BAR   = (-2900, -2500)
-SOURCEP_BAR   = (-3600, -3200)
-DRAINN_BAR    = (10600, 11000)
-DRAINP_BAR    = (11300, 11700)
+SOURCEN_BAR   = (-3500, -2300)
+SOURCEP_BAR   = (-5000, -3800)
+DRAINN_BAR    = (10500, 11700)
+DRAINP_BAR    = (12000, 13200)
 LOADP_BAR     = (24300, 25300)
 LOADN_BAR     = (25900, 26900)
 
 GATEP_LINE    = (-2050, -1550)
 GATEN_LINE    = (-1150, -650)
 
-DEGEN_TOP     = -4000
+DEGEN_TOP     = -5600
 LOAD_Y        = 29500
-GATE_RES_Y    = -20000
+GATE_RES_Y    = -22500
 MIM_SIDE      = 27400
 MIM_IN_Y      = -15000
 MIM_OUT_Y     = 40000
 
-CHANNEL_TOP   = -31000
+CHANNEL_TOP   = -32800
 TRACK_PITCH   = 700
-ROW_TOP       = -36500
+ROW_TOP       = -38300
 TRACKS        = ["vdd", "gbias", "cbias", "bias", "pbias", "tailref", "drainref"]
 
 BIAS_X        = -7565
@@ -52,6 +52,13 @@ CBIAS_X       = -19265
 VDD_X         = -20700
 RISER_X       = 14285
 BAR_REACH     = 18815
+LOAD_WIRE     = 1200
+TAIL_STRIP    = 400
+VSS_STRAP_X   = (6100, 7500)
+UP_STRIP      = 260
+RISER         = 500
+TRACK         = 400
+SOURCE_RISER  = (3900, 4500)
 
 track_y = {net: CHANNEL_TOP - TRACK_PITCH * index - 200 for index, net in enumerate(TRACKS)}
 
@@ -110,6 +117,53 @@ def stack(x, y, top):
         via3(x, y)
 
 
+# cut layer, size, pitch, the metals below and above, enclosure of both
+CUTS = {1: (VIA1, 150, 320, MET1, MET2, 85),
+        2: (VIA2, 200, 400, MET2, MET3, 85),
+        3: (VIA3, 200, 400, MET3, MET4, 90)}
+
+
+def positions(start, stop, size, pitch, enclosure):
+    count = (stop - start - 2 * enclosure - size) // pitch + 1
+    if count < 1:
+        raise ValueError(f"no cut fits in {stop - start} nm")
+    first = (start + stop - (count - 1) * pitch - size) // 2
+    first -= first % 5
+    return [first + index * pitch for index in range(count)]
+
+
+def via_array(level, x0, y0, x1, y1, enclosure_x=None):
+    """Cuts filling a metal overlap; returns how many were drawn."""
+    cut, size, pitch, lower, upper, enclosure = CUTS[level]
+    box(lower, x0, y0, x1, y1)
+    box(upper, x0, y0, x1, y1)
+    columns = positions(x0, x1, size, pitch, enclosure if enclosure_x is None else enclosure_x)
+    rows = positions(y0, y1, size, pitch, enclosure)
+    for x in columns:
+        for y in rows:
+            box(cut, x, y, x + size, y + size)
+    return len(columns) * len(rows)
+
+
+def stack_array(top, x0, y0, x1, y1):
+    return [via_array(level, x0, y0, x1, y1) for level in range(1, top)]
+
+
+# ----------------------------------------------------------------------------
+# DC paths for the current density table
+# ----------------------------------------------------------------------------
+
+# Each entry names the branch current that the path carries (a role of the
+# buffer_currents bench), the share of it, and the cuts or the metal width.
+PATHS = []
+BIAS_ROW = "divider+pfet_diode+pfet_gate+pfet_cascode"
+
+
+def path(name, role, share, layer, cuts=None, width=None):
+    PATHS.append({"block": CELL, "path": name, "role": role, "share": share,
+                  "layer": layer, "cuts": cuts, "width_um": None if width is None else width / 1000})
+
+
 def tap(x0, y0, x1, y1, kind="p"):
     box(TAP, x0, y0, x1, y1)
     box(PSDM if kind == "p" else NSDM, x0 - 125, y0 - 125, x1 + 125, y1 + 125)
@@ -140,9 +194,10 @@ class Mos:
     """Fingers upright, gates joined by a poly bar below the diffusion."""
 
     def __init__(self, x0, y0, width, length, fingers, kind="n", lvt=False,
-                 pads=("right",)):
+                 pads=("right",), strip=230):
         pitch = length + 290
         self.x0, self.y0, self.width = x0, y0, width
+        self.fingers, self.half = fingers, strip // 2
         self.x1 = x0 + fingers * length + (fingers + 1) * 290
         self.top = y0 + width
         self.cols = [x0 + 145 + index * pitch for index in range(fingers + 1)]
@@ -165,11 +220,13 @@ class Mos:
                 box(LICON, cx - 85, y, cx + 85, y + 170)
                 y += 340
             y = y0 + 100
+            self.column_mcons = 0
             while y + 170 <= self.top - 100:
                 box(MCON, cx - 85, y, cx + 85, y + 170)
+                self.column_mcons += 1
                 y += 360
             box(LI, cx - 85, y0, cx + 85, self.top)
-            box(MET1, cx - 115, y0, cx + 115, self.top)
+            box(MET1, cx - self.half, y0, cx + self.half, self.top)
 
         # gate fingers and bar
         bar_x0, bar_x1 = gates[0] - 100, gates[-1] + length + 100
@@ -198,7 +255,11 @@ class Mos:
 
     def strip(self, index, y_end):
         cx = self.cols[index]
-        box(MET1, cx - 115, min(y_end, self.y0), cx + 115, max(y_end, self.top))
+        box(MET1, cx - self.half, min(y_end, self.y0), cx + self.half, max(y_end, self.top))
+
+    def served(self, index):
+        """Fingers whose current a contact column carries."""
+        return 1 if index in (0, self.fingers) else 2
 
     def pad_strip(self, side, y_end):
         px = self.pads[side]
@@ -213,9 +274,11 @@ def middle(bar):
     return sum(bar) // 2
 
 
-def column(mos, index, y_end, y_via):
+def column(mos, index, y_end, bar):
+    """Contact strip out to the far bar, cuts in its own bar."""
     mos.strip(index, y_end)
-    via1(mos.cols[index], y_via)
+    cx = mos.cols[index]
+    return via_array(1, cx - 130, bar[0], cx + 130, bar[1], enclosure_x=55)
 
 
 # ----------------------------------------------------------------------------
@@ -240,6 +303,7 @@ class Resistor:
             columns = [(width - 190) // 2]
         else:
             columns = [285 + 710 * index for index in range(8)]
+        self.head_mcons = 6 * len(columns)
         for v in columns:
             self.rect(LICON, -2000, v, 0, v + 190)
             self.rect(LICON, length, v, length + 2000, v + 190)
@@ -295,16 +359,22 @@ pair_a = [Mos(-7830, PAIR_Y, PAIR_WIDTH, 150, 6, lvt=True, pads=("left",)),
 pair_b = [Mos(-3430, PAIR_Y, PAIR_WIDTH, 150, 6, lvt=True, pads=("left",)),
           Mos(500, PAIR_Y, PAIR_WIDTH, 150, 6, lvt=True, pads=("right",))]
 
-source_end = middle(SOURCEP_BAR) - 160
-drain_end = middle(DRAINP_BAR) + 160
+pair_fingers = sum(mos.fingers for mos in pair_a)
 for mos in pair_a + pair_b:
-    source_via = middle(SOURCEP_BAR) if mos in pair_a else middle(SOURCEN_BAR)
-    drain_via = middle(DRAINP_BAR) if mos in pair_a else middle(DRAINN_BAR)
+    side = "p" if mos in pair_a else "n"
+    source_bar = SOURCEP_BAR if side == "p" else SOURCEN_BAR
+    drain_bar = DRAINP_BAR if side == "p" else DRAINN_BAR
     for index in range(len(mos.cols)):
         if index % 2 == 1:
-            column(mos, index, source_end, source_via)
+            cuts = column(mos, index, SOURCEP_BAR[0], source_bar)
+            kind = "source"
         else:
-            column(mos, index, drain_end, drain_via)
+            cuts = column(mos, index, DRAINP_BAR[1], drain_bar)
+            kind = "drain"
+        share = mos.served(index) / pair_fingers
+        path(f"pair{side} {kind} column", f"pair{side}", share, "via1", cuts=cuts)
+        path(f"pair{side} {kind} column", f"pair{side}", share, "met1", width=2 * mos.half)
+        path(f"pair{side} column contacts", f"pair{side}", share, "mcon", cuts=mos.column_mcons)
 
 for x in (-10100, 9690):
     tap(x, PAIR_Y, x + 410, PAIR_Y + PAIR_WIDTH)
@@ -325,16 +395,35 @@ box(MET3, -reach, GATEN_LINE[0], 24460, GATEN_LINE[1])
 # Tails and degeneration
 # ----------------------------------------------------------------------------
 
+# A tail strip carries its column's whole current only at its outer end, so it
+# is widened to 0.4 um over the outer half alone. Drain strips widen to 0.8 um
+# once clear of the source strips. Both keep the source node light.
 tail_p = Mos(-11530, TAIL_Y, TAIL_WIDTH, 250, 6, lvt=True, pads=("right",))
 tail_n = Mos(8000, TAIL_Y, TAIL_WIDTH, 250, 6, lvt=True, pads=("left",))
-rise_end = middle(SOURCEN_BAR) + 160
-for mos, via_y in ((tail_p, middle(SOURCEP_BAR)), (tail_n, middle(SOURCEN_BAR))):
+rise_end = SOURCEN_BAR[1]
+tail_middle = TAIL_Y + TAIL_WIDTH // 2
+narrow_share = (TAIL_WIDTH // 2 + 100) / TAIL_WIDTH
+for side, mos, bar in (("p", tail_p, SOURCEP_BAR), ("n", tail_n, SOURCEN_BAR)):
     tap_y = mos.body_tap()
     for index in range(len(mos.cols)):
-        if index % 2 == 0:
+        share = mos.served(index) / mos.fingers
+        cx = mos.cols[index]
+        kind = "source" if index % 2 == 0 else "drain"
+        path(f"tail{side} {kind} strip, inner half", f"tail{side}", share * narrow_share,
+             "met1", width=2 * mos.half)
+        path(f"tail{side} {kind} strip, outer half", f"tail{side}", share, "met1",
+             width=TAIL_STRIP)
+        if kind == "source":
             mos.strip(index, tap_y)
-        else:
-            column(mos, index, rise_end, via_y)
+            box(MET1, cx - TAIL_STRIP // 2, tap_y, cx + TAIL_STRIP // 2, tail_middle - 100)
+            continue
+        mos.strip(index, rise_end)
+        box(MET1, cx - TAIL_STRIP // 2, tail_middle + 100, cx + TAIL_STRIP // 2, mos.top + 200)
+        box(MET1, cx - 400, mos.top + 200, cx + 400, rise_end)
+        cuts = via_array(1, cx - 400, bar[0], cx + 400, bar[1])
+        path(f"tail{side} drain column", f"tail{side}", share, "via1", cuts=cuts)
+    path(f"tail{side} column contacts", f"tail{side}", 2 / mos.fingers, "mcon",
+         cuts=mos.column_mcons)
 
 degeneration = []
 for row in range(4):
@@ -343,23 +432,29 @@ for row in range(4):
 bottom = degeneration[-1][0].y0
 
 # sourcep and sourcen strips rise through the head plates into their bars
-box(MET1, -4500, bottom + 50, -3900, rise_end)
-box(MET1, 3900, bottom + 50, 4500, rise_end)
-for x in (-4350, -4010):
-    via1(x + 75, middle(SOURCEP_BAR))
-    via1(-x - 75, middle(SOURCEN_BAR))
+for side, sign, bar in (("p", -1, SOURCEP_BAR), ("n", 1, SOURCEN_BAR)):
+    x0, x1 = sorted((sign * SOURCE_RISER[0], sign * SOURCE_RISER[1]))
+    box(MET1, x0, bottom + 50, x1, rise_end)
+    cuts = via_array(1, x0, bar[0], x1, bar[1])
+    path(f"degeneration{side} riser", f"degeneration{side}", 1, "via1", cuts=cuts)
+    path(f"degeneration{side} riser", f"degeneration{side}", 1, "met1", width=x1 - x0)
 
 # centre heads meet in the gap between the columns
 for left, right in degeneration:
     box(MET1, -600, left.y0 + 2715, 600, left.y0 + 3015)
 box(MET1, -150, bottom + 2715, 150, DEGEN_TOP - 2715)
 
-source_reach = tail_n.cols[-2] + 130
+# Each bar is sized for its side's whole current, which it carries between
+# the tail and the nearest pair island.
+source_reach = tail_n.cols[-2] + 400
 box(MET2, -source_reach, SOURCEP_BAR[0], source_reach, SOURCEP_BAR[1])
 box(MET2, -source_reach, SOURCEN_BAR[0], source_reach, SOURCEN_BAR[1])
 drain_reach = pair_a[1].cols[-1] + 130
 box(MET2, -drain_reach, DRAINN_BAR[0], BAR_REACH, DRAINN_BAR[1])
 box(MET2, -BAR_REACH, DRAINP_BAR[0], drain_reach, DRAINP_BAR[1])
+for side, source_bar, drain_bar in (("p", SOURCEP_BAR, DRAINP_BAR), ("n", SOURCEN_BAR, DRAINN_BAR)):
+    path(f"source{side} bar", f"tail{side}", 1, "met2", width=source_bar[1] - source_bar[0])
+    path(f"drain{side} bar", f"cascode{side}", 1, "met2", width=drain_bar[1] - drain_bar[0])
 
 # vss taps around the degeneration and tails
 tap(-7000, bottom - 200, -6590, DEGEN_TOP)
@@ -371,18 +466,22 @@ tail_tap_y = TAIL_Y - 1500
 box(MET1, tail_p.x1, tail_tap_y, -6590, tail_tap_y + 410)
 box(MET1, 6590, tail_tap_y, tail_n.x0, tail_tap_y + 410)
 
-# Tail current returns to the vss pin on met2 straps over the taps, since the
-# 0.41 um tap metal alone is about 6 ohm and would lift the tail sources 11 mV.
+# Tail current returns to the vss pin on met2, through a via field under each
+# tail tap and a strap beside the degeneration.
 strap_y = (bottom - 2440, bottom - 800)
-for sign, tail in ((-1, tail_p), (1, tail_n)):
-    x0, x1 = sorted((sign * 7400, sign * 6200))
-    box(MET2, min(x0, tail.x0), tail_tap_y, max(x1, tail.x1), tail_tap_y + 410)
-    box(MET2, x0, strap_y[1], x1, tail_tap_y + 410)
-    for x in range(tail.x0 + 300, tail.x1 - 200, 500):
-        via1(x, tail_tap_y + 205)
-    for y in range(bottom - 100, tail_tap_y, 500):
+field_y = (tail_tap_y - 1100, tail_tap_y + 410)
+for side, sign, tail in (("p", -1, tail_p), ("n", 1, tail_n)):
+    x0, x1 = sorted((sign * VSS_STRAP_X[0], sign * VSS_STRAP_X[1]))
+    cuts = via_array(1, tail.x0, field_y[0], tail.x1, field_y[1])
+    box(MET2, min(x0, tail.x0), field_y[0], max(x1, tail.x1), field_y[1])
+    box(MET2, x0, strap_y[1], x1, field_y[1])
+    for y in range(bottom - 100, tail_tap_y - 1100, 500):
         via1(sign * 6795, y)
-box(MET2, -7400, strap_y[0], 7400, strap_y[1])
+    path(f"tail{side} vss field", f"tail{side}", 1, "via1", cuts=cuts)
+    path(f"tail{side} vss field", f"tail{side}", 1, "met2", width=field_y[1] - field_y[0])
+    path(f"tail{side} vss strap", f"tail{side}", 1, "met2", width=VSS_STRAP_X[1] - VSS_STRAP_X[0])
+    path(f"vss rail, {side} half", f"tail{side}", 1, "met2", width=strap_y[1] - strap_y[0])
+box(MET2, -VSS_STRAP_X[1], strap_y[0], VSS_STRAP_X[1], strap_y[1])
 for x in range(-6500, 6600, 500):
     via1(x, bottom - 1105)
 
@@ -398,32 +497,52 @@ tap(-20300, CASCODE_Y, -19890, CASCODE_Y + CASCODE_WIDTH)
 tap(19890, CASCODE_Y, 20300, CASCODE_Y + CASCODE_WIDTH)
 
 loadp_y, loadn_y = middle(LOADP_BAR), middle(LOADN_BAR)
-for mos, source_via, load_y in ((cascode_p, middle(DRAINP_BAR), loadp_y),
-                                (cascode_n, middle(DRAINN_BAR), loadn_y)):
+for side, mos, drain_bar, load_y in (("p", cascode_p, DRAINP_BAR, loadp_y),
+                                     ("n", cascode_n, DRAINN_BAR, loadn_y)):
     for index in range(len(mos.cols)):
+        share = mos.served(index) / mos.fingers
         if index % 2 == 0:
-            column(mos, index, middle(DRAINN_BAR) - 160, source_via)
+            cuts = column(mos, index, DRAINN_BAR[0], drain_bar)
+            path(f"cascode{side} source column", f"cascode{side}", share, "via1", cuts=cuts)
         else:
             mos.strip(index, loadn_y + 160)
             stack(mos.cols[index], load_y, 3)
+            path(f"cascode{side} drain column", f"cascode{side}", share, "via1", cuts=1)
+            path(f"cascode{side} drain column", f"cascode{side}", share, "via2", cuts=1)
+        path(f"cascode{side} column", f"cascode{side}", share, "met1", width=2 * mos.half)
 
-box(MET3, -BAR_REACH, LOADP_BAR[0], 9255, LOADP_BAR[1])
-box(MET3, -9255, LOADN_BAR[0], BAR_REACH, LOADN_BAR[1])
+load_reach = 9005 + LOAD_WIRE // 2 + 50
+box(MET3, -BAR_REACH, LOADP_BAR[0], load_reach, LOADP_BAR[1])
+box(MET3, -load_reach, LOADN_BAR[0], BAR_REACH, LOADN_BAR[1])
+for side, bar in (("p", LOADP_BAR), ("n", LOADN_BAR)):
+    path(f"load{side} bar", f"cascode{side}", 1, "met3", width=bar[1] - bar[0])
 
-for x0, x, y_bar in ((-12180, -9005, loadp_y), (-5970, -3725, loadn_y),
-                     (240, 3725, loadn_y), (6450, 9005, loadp_y)):
+# Each load head reaches its bar through via fields and a wide met4 wire, sized
+# for the ff_hot head current.
+head = LOAD_WIRE // 2
+for x0, x, side in ((-12180, -9005, "p"), (-5970, -3725, "n"), (240, 3725, "n"),
+                    (6450, 9005, "p")):
     unit = Resistor(x0, LOAD_Y, 5730, 5570, vertical=True)
-    y = unit.head(0)[1]
-    stack(x, y, 4)
-    vwire(MET4, x, y_bar - 250, y + 250, 500)
-    via3(x, y_bar)
+    bar = LOADP_BAR if side == "p" else LOADN_BAR
+    head_cuts = stack_array(4, x - head, LOAD_Y - 1900, x + head, LOAD_Y - 700)
+    box(MET4, x - head, bar[0], x + head, LOAD_Y - 700)
+    bar_cuts = via_array(3, x - head, bar[0], x + head, bar[1])
+    for level, cuts in enumerate(head_cuts, start=1):
+        path(f"load{side} head", f"load{side}_unit", 1, f"via{level}", cuts=cuts)
+    path(f"load{side} head at bar", f"load{side}_unit", 1, "via3", cuts=bar_cuts)
+    path(f"load{side} head contacts", f"load{side}_unit", 1, "mcon", cuts=unit.head_mcons)
+    path(f"load{side} head wire", f"load{side}_unit", 1, "met4", width=LOAD_WIRE)
 
 # vdd enters on the load heads, which carry nearly all of the current
 top_y = LOAD_Y + 5570 + 1000
-box(MET1, -12130, LOAD_Y + 5520, 12130, LOAD_Y + 7625)
-stack(-11000, top_y, 3)
-box(MET3, VDD_X - 250, top_y - 250, -11000, top_y + 250)
-via3(VDD_X, top_y)
+plate_y = (LOAD_Y + 5520, LOAD_Y + 9000)
+box(MET1, -12130, plate_y[0], 12130, plate_y[1])
+path("vdd plate", "supply", 1, "met1", width=plate_y[1] - plate_y[0])
+feed_cuts = stack_array(3, -11600, top_y - 600, -10400, top_y + 600)
+box(MET3, VDD_X - 600, top_y - 250, -10400, top_y + 250)
+feed_cuts.append(via_array(3, VDD_X - 600, top_y - 600, VDD_X + 600, top_y + 600))
+for level, cuts in enumerate(feed_cuts, start=1):
+    path("vdd feed to the bias row", BIAS_ROW, 1, f"via{level}", cuts=cuts)
 tap(-13400, LOAD_Y - 2080, -12990, LOAD_Y + 5570 + 2080)
 tap(12990, LOAD_Y - 2080, 13400, LOAD_Y + 5570 + 2080)
 
@@ -472,7 +591,7 @@ for unit, gate_end, bias_end, line in ((gate_p, 0, 1, GATEP_LINE), (gate_n, 1, 0
 # ----------------------------------------------------------------------------
 
 for y in track_y.values():
-    box(MET2, -56500, y - 200, 62800, y + 200)
+    box(MET2, -56500, y - TRACK // 2, 62800, y + TRACK // 2)
 
 
 def up(mos, index, net):
@@ -486,7 +605,7 @@ def up(mos, index, net):
 
 
 def up_from(x, y, net):
-    box(MET1, x - 130, y, x + 130, track_y[net] + 160)
+    box(MET1, x - UP_STRIP // 2, y, x + UP_STRIP // 2, track_y[net] + 160)
     via1(x, track_y[net])
 
 
@@ -502,6 +621,9 @@ for left, right in zip(divider, divider[1:]):
         right.x0 - 1000, resistor_y + 640)
 for unit_index, end, net in ((0, 0, "vdd"), (0, 1, "drainref"), (1, 1, "tailref")):
     up_from(*divider[unit_index].head(end), net)
+path("divider taps", "divider", 1, "via1", cuts=1)
+path("divider taps", "divider", 1, "met1", width=UP_STRIP)
+path("divider heads", "divider", 1, "mcon", cuts=divider[0].head_mcons)
 hx, hy = divider[2].head(1)
 tap(-56000, resistor_y - 2000, x - 600, resistor_y - 1590)
 box(MET1, hx - 130, resistor_y - 2000, hx + 130, hy)
@@ -580,9 +702,23 @@ vwire(MET4, CBIAS_X, track_y["cbias"] - 250, CASCODE_Y, 500)
 via3(CBIAS_X, track_y["cbias"])
 via2(CBIAS_X, track_y["cbias"])
 
-vwire(MET4, VDD_X, track_y["vdd"] - 250, top_y + 250, 500)
-via3(VDD_X, track_y["vdd"])
-via2(VDD_X, track_y["vdd"])
+vwire(MET4, VDD_X, track_y["vdd"] - 250, top_y + 250, RISER)
+path("vdd riser", BIAS_ROW, 1, "met4", width=RISER)
+box(MET3, VDD_X - 500, track_y["vdd"] - 200, VDD_X + 500, track_y["vdd"] + 200)
+for level in (2, 3):
+    cuts = via_array(level, VDD_X - 500, track_y["vdd"] - 200, VDD_X + 500, track_y["vdd"] + 200)
+    path("vdd riser at its track", BIAS_ROW, 1, f"via{level}", cuts=cuts)
+path("vdd track", BIAS_ROW, 1, "met2", width=TRACK)
+
+# The vdd and cbias risers cross the gatep line. Stubs of both nets mirror them
+# across gaten so that the two gates carry the same coupling.
+vwire(MET4, -VDD_X, track_y["vdd"] - 250, GATEN_LINE[1] + 1500, 500)
+box(MET3, -VDD_X - 500, track_y["vdd"] - 200, -VDD_X + 500, track_y["vdd"] + 200)
+for level in (2, 3):
+    via_array(level, -VDD_X - 500, track_y["vdd"] - 200, -VDD_X + 500, track_y["vdd"] + 200)
+vwire(MET4, -CBIAS_X, track_y["cbias"] - 250, GATEN_LINE[1] + 1500, 500)
+via3(-CBIAS_X, track_y["cbias"])
+via2(-CBIAS_X, track_y["cbias"])
 
 # ----------------------------------------------------------------------------
 # Labels
@@ -614,7 +750,8 @@ for layer, gap in ((NSDM, 380), (PSDM, 380), (LVTN, 380), (NWELL, 1270), (NPC, 2
         polygon.layer, polygon.datatype = layer
         cell.add(polygon)
 
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library = gdstk.Library(unit=1e-6, precision=1e-9)
-library.add(cell)
-library.write_gds(OUTPUT)
+if __name__ == "__main__":
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(OUTPUT)

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-from drawing import Drawing
-from layers import (NWELL, DIFF, TAP, POLY, POLYRES, LICON, LI, MCON, MET1, MET1PIN,
-                    RPM, NSDM, PSDM, NPC)
+from drawing import Drawing, spread
+from layers import (NWELL, DIFF, TAP, POLY, POLYRES, LICON, LI, MCON, MET1, MET1PIN, VIA1,
+                    MET2, RPM, NSDM, PSDM, NPC)
 
 CELL = "savor_term_switch"
 OUTPUT = Path("build/gds") / f"{CELL}.gds"
@@ -31,8 +31,22 @@ UNIT_WIDTH     = 5730
 UNIT_LENGTH    = 550
 LEFT_EDGE      = -1500
 RIGHT_EDGE     = 20700
+EXIT_WIDTH     = 640
+STRAP_WIDTH    = 300
+VSS_PAD_Y      = (-3000, -800)
 
 cell = gdstk.Cell(CELL)
+
+# RF paths for the current density table: the on switch carries the port's
+# whole RF current, so its paths are sized against the kit's rms limits.
+PATHS = []
+
+
+def path(name, share, widths=None, cuts=None, layer=None):
+    PATHS.append({"block": CELL, "path": name, "role": "switch_rms", "share": share,
+                  "layer": layer or "+".join(widths), "cuts": cuts, "rms": True,
+                  "widths_um": {key: value / 1000 for key, value in (widths or {}).items()}})
+
 drawing = Drawing(cell)
 box = drawing.box
 contact_column = drawing.contact_column
@@ -64,6 +78,7 @@ def resistor(x, y, width, length, horizontal=False):
     place(LI, 0, length - 80, width, length + 2080)
     place(MET1, 50, -2055, width - 50, 50)
     place(MET1, 50, length - 50, width - 50, length + 2055)
+    return 6 * len(columns)
 
 
 # ----------------------------------------------------------------------------
@@ -151,26 +166,78 @@ box(MET1, SWITCH_X - 700, gate_top + 210, SWITCH_X - 410, gate_top + 500)
 box(MET1, GATE_RES_X + 13900, GATE_RES_Y + 50, SWITCH_X - 410, GATE_RES_Y + 300)
 box(MET1, SWITCH_X - 700, GATE_RES_Y + 50, SWITCH_X - 410, gate_top + 500)
 
-# sources down to the tap, drains up to the resistor heads
+# Sources run down to the tap, drains up to the resistor heads. An inner
+# column carries a quarter of the port current at its outer end, so it is
+# doubled there by a met2 strap, and both widen once clear of the other
+# kind. Straps stop short of the far end, which keeps mid to vss coupling low.
 mid_y = ARRAY_Y - 2055
+strap_end = SWITCH_WIDTH * 45 // 100
+HANDOVER_TOP = ARRAY_Y - 400
+
+
+def cuts_in(x0, y0, x1, y1):
+    """via1 cuts filling a met1 and met2 overlap, 85 nm inside it."""
+    count = 0
+    for x in spread(x0 + 85, x1 - 85, 150, 320):
+        for y in spread(y0 + 85, y1 - 85, 150, 320):
+            box(VIA1, x, y, x + 150, y + 150)
+            count += 1
+    return count
+
+
 for column in range(SWITCH_FINGERS + 1):
     x = SWITCH_X + 60 + FINGER_PITCH * column
+    centre = x + 85
+    share = (1 if column in (0, SWITCH_FINGERS) else 2) / SWITCH_FINGERS
     if column % 2 == 0:
-        contact_column(x, 0, SWITCH_WIDTH, -850, SWITCH_WIDTH)
+        kind = "source"
+        mcons = contact_column(x, 0, SWITCH_WIDTH, -850, SWITCH_WIDTH)
+        narrow = (-200, SWITCH_WIDTH - strap_end)
+        wide = (VSS_PAD_Y[0] + 200, -200)
+        exit_y = (VSS_PAD_Y[0], -200)
+        inner = strap_end
     else:
-        contact_column(x, 0, SWITCH_WIDTH, 0, mid_y + 100)
+        kind = "drain"
+        mcons = contact_column(x, 0, SWITCH_WIDTH, 0, mid_y + 100)
+        narrow = (strap_end, SWITCH_WIDTH + 200)
+        wide = (SWITCH_WIDTH + 200, HANDOVER_TOP)
+        exit_y = (SWITCH_WIDTH + 200, mid_y + 100)
+        inner = strap_end
+    half = EXIT_WIDTH // 2
+    box(MET1, centre - 130, narrow[0], centre + 130, narrow[1])
+    box(MET2, centre - STRAP_WIDTH // 2, narrow[0], centre + STRAP_WIDTH // 2, narrow[1])
+    box(MET1, centre - half, exit_y[0], centre + half, exit_y[1])
+    box(MET2, centre - half, wide[0], centre + half, wide[1])
+    for y in spread(narrow[0] + 85, narrow[1] - 85, 150, 320):
+        box(VIA1, centre - 75, y, centre + 75, y + 150)
+    handover = cuts_in(centre - half, wide[0], centre + half, wide[1])
+    path(f"switch {kind} column, inner part", share * inner / SWITCH_WIDTH, widths={"met1": 260})
+    path(f"switch {kind} column, outer part", share, widths={"met1": 260, "met2": STRAP_WIDTH})
+    path(f"switch {kind} column exit", share, widths={"met1": EXIT_WIDTH})
+    path(f"switch {kind} strap end", share, cuts=handover, layer="via1")
+    path(f"switch {kind} column contacts", share, cuts=mcons, layer="mcon")
+
+# vss pad under the switch, where the RF return leaves the cell
+box(MET1, SWITCH_X - 400, VSS_PAD_Y[0], diff_x1 + 400, VSS_PAD_Y[1])
+drawing.pin("vss", MET1PIN, SWITCH_X - 400, VSS_PAD_Y[0], diff_x1 + 400, VSS_PAD_Y[1])
+path("switch vss pad", 1, widths={"met1": diff_x1 - SWITCH_X + 800})
 
 # ----------------------------------------------------------------------------
 # Series resistor units, port at the top, mid at the bottom
 # ----------------------------------------------------------------------------
 
 for unit in range(4):
-    resistor(UNIT_PITCH * unit, ARRAY_Y, UNIT_WIDTH, UNIT_LENGTH)
+    head_mcons = resistor(UNIT_PITCH * unit, ARRAY_Y, UNIT_WIDTH, UNIT_LENGTH)
 
 array_x1 = UNIT_PITCH * 3 + UNIT_WIDTH
 box(RPM, -200, ARRAY_Y - 2280, array_x1 + 200, ARRAY_Y + UNIT_LENGTH + 2280)
 box(PSDM, -200, ARRAY_Y - 2280, array_x1 + 200, ARRAY_Y + UNIT_LENGTH + 2280)
 box(MET1, 50, mid_y, array_x1 - 50, ARRAY_Y + 50)
+
+# The units left of the switch reach it along the mid plate.
+left_units = sum(UNIT_PITCH * unit < SWITCH_X for unit in range(4))
+path("switch resistor heads", 1 / 4, cuts=head_mcons, layer="mcon")
+path("switch mid plate", left_units / 4, widths={"met1": ARRAY_Y + 50 - mid_y})
 box(MET1, 50, ARRAY_Y + UNIT_LENGTH - 50, array_x1 - 50, ARRAY_Y + UNIT_LENGTH + 2055)
 pin("port", 50, ARRAY_Y + UNIT_LENGTH - 50, array_x1 - 50, ARRAY_Y + UNIT_LENGTH + 2055)
 
@@ -178,7 +245,8 @@ pin("port", 50, ARRAY_Y + UNIT_LENGTH - 50, array_x1 - 50, ARRAY_Y + UNIT_LENGTH
 # Output
 # ----------------------------------------------------------------------------
 
-library = gdstk.Library(unit=1e-6, precision=1e-9)
-library.add(cell)
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(OUTPUT)
+if __name__ == "__main__":
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
