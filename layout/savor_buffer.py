@@ -59,6 +59,8 @@ UP_STRIP      = 260
 RISER         = 500
 TRACK         = 400
 SOURCE_RISER  = (3900, 4500)
+RAIL          = 500
+VSS_LINK      = 260
 
 track_y = {net: CHANNEL_TOP - TRACK_PITCH * index - 200 for index, net in enumerate(TRACKS)}
 
@@ -157,6 +159,7 @@ def stack_array(top, x0, y0, x1, y1):
 # buffer_currents bench), the share of it, and the cuts or the metal width.
 PATHS = []
 BIAS_ROW = "divider+pfet_diode+pfet_gate+pfet_cascode"
+BIAS_RETURN = BIAS_ROW + "+reference"
 
 
 def path(name, role, share, layer, cuts=None, width=None):
@@ -480,7 +483,9 @@ for side, sign, tail in (("p", -1, tail_p), ("n", 1, tail_n)):
     path(f"tail{side} vss field", f"tail{side}", 1, "via1", cuts=cuts)
     path(f"tail{side} vss field", f"tail{side}", 1, "met2", width=field_y[1] - field_y[0])
     path(f"tail{side} vss strap", f"tail{side}", 1, "met2", width=VSS_STRAP_X[1] - VSS_STRAP_X[0])
-    path(f"vss rail, {side} half", f"tail{side}", 1, "met2", width=strap_y[1] - strap_y[0])
+    # the bias row returns on the left half
+    role = f"tail{side}" + (f"+{BIAS_RETURN}" if side == "p" else "")
+    path(f"vss rail, {side} half", role, 1, "met2", width=strap_y[1] - strap_y[0])
 box(MET2, -VSS_STRAP_X[1], strap_y[0], VSS_STRAP_X[1], strap_y[1])
 for x in range(-6500, 6600, 500):
     via1(x, bottom - 1105)
@@ -662,12 +667,14 @@ for width, net in ((10000, "gbias"), (20000, "cbias"), (10000, "tailref"), (1000
 
 # vss rail under the row, joined to the core
 rail_y = decaps[1].y0 - 2500
-box(MET1, -56000, rail_y, decaps[-1].x1 + 700, rail_y + 500)
+box(MET1, -56000, rail_y, decaps[-1].x1 + 700, rail_y + RAIL)
 for mos in (reference, mirror, replica_pair, replica_cascode, *decaps):
     x = (mos.x0 + mos.x1) // 2
     box(MET1, x - 200, rail_y, x + 200, mos.y0 - 1300)
 box(MET1, -56000, rail_y, -55600, resistor_y - 1800)
-box(MET1, -5830, decaps[0].y0 - 1500, -5570, bottom - 900)
+box(MET1, -5700 - VSS_LINK // 2, decaps[0].y0 - 1500, -5700 + VSS_LINK // 2, bottom - 900)
+path("bias row vss rail", BIAS_RETURN, 1, "met1", width=RAIL)
+path("bias row vss link", BIAS_RETURN, 1, "met1", width=VSS_LINK)
 
 # pfet mirrors in one well
 pfets = []
