@@ -290,14 +290,15 @@ def test_script_writes_touchstone(tmp_path):
 def test_script_true_switch_lines(tmp_path):
     copy_run(tmp_path)
     worst = {}
-    for step_ff in (-24.7, -14.7, -4.7):
+    nominal = round(SWITCH_DELTA_FARAD * 1e15, 1)
+    for step_ff in (nominal, nominal + 10, nominal + 20):
         (tmp_path / "switch_dc.txt").write_text(
             f"rfin_off_ohm = {RFIN_OFF}\nrfin_on_ohm = {RFIN_ON}\nswitch_delta_ff = {step_ff}\n")
         result = run_script(tmp_path)
         assert result.returncode == 0, result.stderr
         worst[step_ff] = float(result.stdout.split("worst_gamma_error = ")[1].split()[0])
-        assert "worst_frequency_ghz = 2.0000" in result.stdout or step_ff == -24.7
-    assert worst[-24.7] < 1e-6 < worst[-14.7] < worst[-4.7]
+        assert "worst_frequency_ghz = 2.0000" in result.stdout or step_ff == nominal
+    assert worst[nominal] < 1e-6 < worst[nominal + 10] < worst[nominal + 20]
 
 
 def write_admittance(folder, switch_ohm, step_farad, frequency=None):

@@ -51,5 +51,6 @@ def load_standard_gamma(frequency, switch_ohm, switch_delta_farad):
 # Admittance that the termination switch adds at port when on, as a
 # capacitance beside its DC resistance. Taken from the extracted switch at tt
 # with `signoff sim signoff/savor_term_switch.toml term_switch_off --corner tt`
-# (step_ff, at 2.01 GHz). The schematic gave -18.5 fF.
-SWITCH_DELTA_FARAD = -24.7e-15
+# (step_ff, at 2.01 GHz), on the drawing with strapped source columns. The
+# schematic gave -18.5 fF and the first drawing -24.7 fF.
+SWITCH_DELTA_FARAD = -25.6e-15
