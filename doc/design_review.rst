@@ -170,7 +170,7 @@ in the last column names its source and its run.
        (parasitics = "rc", outside the project's configurations) moved the
        balance by 0.63 ohm and gave 35.56 dB at tt. Its extra 0.34 ohm looks
        like the head contacts counted on top of the kit model, which holds
-       them, so it was not adopted.
+       them, so it was not adopted. Finding 22 takes the estimate further.
    * - 13
      - The load standard's on-off capacitance step (-18 fF) came from the
        typical schematic, and a drawn switch has another step.
@@ -219,7 +219,217 @@ in the last column names its source and its run.
      - The CI run of commit 7e3f136 in a clean clone: 1608 s of wall time
        and 107 CPU minutes on 8 cores.
 
-4. Simulation cost
+4. Review of the signed-off receiver
+------------------------------------
+
+The receiver was read again once every configuration ended SIGNOFF PASS, as
+netlists, benches, post scripts, layouts, model and logic, with short checks
+run beside them. The findings below continue the numbering of this table.
+The fixes were made together, and every figure in the last column names its
+source and its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The start-up figure was the time each signal took to reach its own
+       final value, and that value was never checked. A bias stuck at zero
+       current or an IF common mode stuck at vdd is flat from the start and
+       read 0.000 us, the best figure.
+     - a row that could not fail on a dead bias
+     - bench/startup_post.py prints each case's final values and withholds
+       settle_us unless every one lies in its window: vcm within 2 % of
+       0.3 x vdd, the IF common mode within 30 mV of vcm, and the bias
+       gates ibuf and iif within 25 % of their operating points at the
+       corner (printed by the latch bench).
+     - Row startup. tests/test_alive.py feeds the post flat-zero,
+       rail-stuck, dead-bias and off-ratio waveforms, which must fail, and an
+       exponential with a known settling time. @STARTUP@
+   * - 19
+     - The leakage bench saved only v(port) and the supply bench only the IF
+       and vdd, so an LO driver that stops toggling read as low leakage and
+       an IF amplifier stuck at a rail as good supply rejection.
+     - rows that passed a dead circuit
+     - Both benches also save lop, lon and (supply) vcm. Leakage withholds
+       lo_dbm when the weaker gate's LO fundamental is below 0.9 V. Supply
+       withholds gain_db unless the IF common mode lies within 30 mV of vcm
+       and the LO swings 0.9 V or more at both gates.
+     - Rows lo_leakage and supply_rejection. tests/test_alive.py: known
+       power and gain, a parked driver, flat-zero waveforms and an IF stuck
+       at either rail must fail. @ALIVE@
+   * - 20
+     - LO leakage reads about -109 dBm because no coupling path exists in any
+       netlist: no top level, ideal grounds, a symmetric ring. By hand 1 fF
+       of net coupling from one LO line into the port gives about -58.5 dBm.
+     - headline figure not a prediction
+     - The LO driver, IF amplifier and bias block are drawn, and the drawn
+       top level is assembled with lop and lon as a shielded mirrored pair,
+       and judged extracted with package models on every pin.
+     - Not built yet. The datasheet says that the leakage rows hold no
+       coupling path, and signoff/pending keeps the LO return (finding 30)
+       as an open item.
+   * - 21
+     - Directivity at ss_cold (24.11 dB) was set by the absolute value of
+       res_high_po against the fixed 50 ohm load, and the balance at 51 ohm
+       favoured ff_hot (25.14 dB).
+     - stretch row missed, margin uneven
+     - The balance is centred at about 50.6 ohm (Rref units of 5.87 um,
+       405 ohm). Every arm unit was shortened by the same 50 nm (397 ohm,
+       24.8 ohm an arm), which keeps Rref over Rb, and with it the
+       coupler's coupling row at tt (-3.498 dB against -3.5 dB), where it
+       was. The arms stay at 16 units (findings 27 and 28), so the stretch
+       row stays missed, as section 13 of the plan shows for an untrimmed
+       bridge.
+     - Rows directivity and directivity_mismatch. @DIRECTIVITY@ Crossed
+       corners on the centred bridge: 20.92 to 24.61 dB extracted
+       (doc/crossed_corners.rst, section 4).
+   * - 22
+     - The wiring estimate (526, 526 and 271 mohm in Ra, Rb and the Rref
+       arm) was short of a resistance extraction of the coupler run once
+       outside sign-off (about 640, 640 and 602 mohm). The vss rail ran over
+       the port straps only, and rfin, port and ref were labelled on long
+       spines.
+     - hid a loss of the headline margin
+     - layout/coupler_wires.py now checks that every head reaches a pin,
+       models the met4 laid over the Rref straps as a ladder joined by
+       vias, and writes the extracted coupler with its wiring in series. A
+       1.5 um top vss rail over the Rb straps mirrors the bottom one, which
+       leaves 0.7 fF of unbalanced loading between port and ref. Each pin
+       has one 2 x 2 um pad at its connection point, the only label of the
+       net.
+     - The estimate gives 526, 526 and 294 mohm (no imbalance between Ra
+       and Rb, balance shift 318 mohm), and with it added in series the
+       locked corners read 39.42, 24.18 and 25.11 dB on the commit
+       e2cda56 coupler (doc/crossed_corners.rst, section 4). A new
+       resistance extraction (parasitics "rc", a scratch configuration)
+       gave 640, 640 and 603 mohm. The vss return is not the gap (68 mohm
+       estimated, 57 extracted). The difference sits in the resistor heads,
+       which Magic ties to one corner of each head (about 1.5 ohm a head
+       against 0.5 estimated, while the kit's model already holds the
+       contact), and in straps where Magic counts met3 alone under met4.
+       Without the heads the two agree (Ra 442 against 439 mohm), so the
+       extraction is read as an upper bound.
+   * - 23
+     - The buffer's DC paths broke the kit's current limits at Tj 90 C:
+       each load head carried 0.90 to 1.14 mA through one via1, one via2
+       and one via3, tail drain columns 0.6 to 0.76 mA through one via1,
+       0.4 um met2 source bars 4.5 to 5.7 mA/um. The vdd and cbias risers
+       crossed gatep only.
+     - reliability of the drawn block
+     - 3 x 3 via arrays on each load head, six via3 at the load bar, 1.2 um
+       met2 bars, six via1 on each tail drain column, tail strips widened
+       near their exit, via arrays on the vss return and the vdd feed, and
+       stubs of vdd and cbias over gaten to mirror gatep (now 0.457 and
+       0.452 fF from vdd, 0.166 and 0.153 fF from cbias). The termination
+       switch's source columns carried its on-state RF current at 164 % of
+       the rms limit and got met2 straps. Source-node wiring capacitance
+       rose from 45.8 to 50.5 fF.
+     - layout/current_table.py: every path above 0.1 mA at ff_hot against
+       its limit, the worst at 67 % (datasheet section 8). Row compression
+       at ss_cold on the redrawn buffer: -5.049 against -5.033 dBm with the
+       old window (``signoff sim``, buffer alone changed).
+   * - 24
+     - The model's mixer term was the IF of a buffer, mixer, LO driver and
+       IF amplifier transient divided by the parked-LO buffer prediction,
+       and the model multiplied by that prediction again, so a buffer term
+       6 dB low, 20 dB high or of opposite sign gave the same model gain.
+     - a locked row that checked less than it said
+     - @MODELFIX@
+     - @MODELCOVER@
+   * - 25
+     - The logic bench compared at the falling clock edge, when its
+       requests also change, so lo_en dropped for half a cycle on every pin
+       change gave failures = 0.
+     - a class of logic faults unseen
+     - rtl/tb/tb_savor_ctrl.sv counts every output change that is neither
+       at a rising clock edge nor at the assertion of reset as a failure.
+     - tests/test_logic_mutants.py applies tests/mutants/lo_en_glitch.patch
+       to a copy of rtl/ and runs the bench: 718 changes between edges and
+       failures = 718, where the bench before this change printed
+       failures = 0 on the same mutant. Row logic_bench: 0 on the design.
+   * - 26
+     - The correction broadcast a standard read at one frequency across the
+       band without error (corrected error up to 0.21), and a NaN reading
+       raised numpy's own message.
+     - wrong answer in use
+     - error_terms requires equal shapes (a scalar counts as one point) and
+       rejects a non-finite reading or known reflection with the standard's
+       name.
+     - tests/test_correction.py: a one-frequency reading beside a band, a
+       scalar known short beside band readings, and NaN and infinity in
+       each standard's reading and known reflection.
+
+5. Review of the plan for the centred bridge and the drawn macro
+----------------------------------------------------------------
+
+The plan for the centred bridge and the drawn macro was first written with
+12.5 ohm arms to reach the 25 dB stretch. Its review worked the cases with
+small numpy models of the bridge and the leakage paths, and the plan was
+changed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - With an open at the port the gate swings twice the incident wave
+       whatever the arms, and the buffer's common mode grows from 1.67 a to
+       1.80 a with 12.5 ohm arms, so open-port P1dB at ss_cold would fall
+       by about 0.4 to 0.7 dB.
+     - thins the worst margin of a locked row
+     - The arms stay at 16 units (24.8 ohm as drawn).
+     - Row compression. @COMPRESSION@
+   * - 28
+     - Per incident wave, as the specification states gain, the bridge's
+       output falls from 0.671 a to 0.401 a with 12.5 ohm arms (-4.5 dB),
+       conversion gain at ff_hot would fall to about 10 dB and the noise
+       estimate would rise 4.5 dB.
+     - degrades two margins
+     - The arms stay at 16 units. Shortening every unit by 50 nm costs about
+       0.06 dB of signal.
+     - Row conversion_gain. @GAIN@
+   * - 29
+     - The stretch window with 12.5 ohm arms (Rref 50.43 to 51.02 ohm) is
+       narrower than the Rref arm's wiring (about 0.6 ohm), which
+       capacitance-only sign-off never sees.
+     - the stretch cannot be shown met
+     - Ra and Rb wiring drawn alike (no imbalance in the estimate), the
+       estimate covering every path, Rref centred on the sign-off netlist
+       with the estimate's figure stated beside it.
+     - Finding 22. The datasheet gives directivity with the estimated wiring
+       beside the sign-off figure.
+   * - 30
+     - The LO input's 50 ohm termination returns 6.3 mA peak at 0 dBm into
+       the vss that holds the coupler's references, and the LO driver's
+       switching current shares vdd and vss with every block. With vss
+       behind 0.5 nH and 0.2 ohm the leakage bench read -34.4, -35.2 and
+       -33.4 dBm at tt, ss_cold and ff_hot.
+     - fails a locked row on silicon, unseen by the bench
+     - The LO driver gets its own supply domain (lo_vdd, lo_vss, its own
+       substrate region), and the leakage bench puts every supply and
+       ground pin behind its own package model.
+     - Not built yet: the LO driver's supply domain and the drawn macro that
+       follow. signoff/pending keeps it open (lo_return_path).
+   * - 31
+     - With 25 ohm arms and 50 ohm at the port, a current into port, rfin or
+       ref reaches the port through about 26, 14 and 10 ohm, so 1 fF into
+       rfin gives -63.8 dBm rather than the -70 dBm planned.
+     - overstated margin
+     - A budget of 0.3 fF of net coupling into each of port, rfin and ref.
+     - Not built yet: the leakage row of the drawn macro.
+
+6. Simulation cost
 ------------------
 
 The CPU time of each bench at tt is listed below. It was taken with
