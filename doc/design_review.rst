@@ -175,12 +175,15 @@ in the last column names its source and its run.
      - The load standard's on-off capacitance step (-18 fF) came from the
        typical schematic, and a drawn switch has another step.
      - degrades the function in use
-     - The step is -24.7 fF, from the extracted switch at tt (``signoff sim
-       signoff/savor_term_switch.toml term_switch_off --corner tt``), and the
-       constant names that run. The schematic gave -18.5 fF.
-     - Rows function_typ and function. ``make load-step`` (the chain at tt,
-       four blocks extracted) gave a corrected error of 0.00032 at -24.7 fF,
-       0.00077 at -34.7 fF and 0.00094 at -14.7 fF, all far inside 0.02.
+     - The step is -25.6 fF, from the extracted switch at tt (``signoff sim
+       signoff/savor_term_switch.toml term_switch_off --corner tt``) on the
+       drawing with strapped source columns (failure note 51), and the
+       constant names that run. The schematic gave -18.5 fF and the first
+       drawing -24.7 fF.
+     - Rows function_typ and function. ``make load-step`` at commit
+       370b02e (the chain at tt, four blocks extracted) gave a corrected
+       error of 0.00033 at -25.6 fF, 0.00078 at -35.6 fF and 0.00095 at
+       -15.6 fF, all far inside 0.02.
    * - 14
      - The whole receiver was shown at 2.01 GHz only, while it must measure
        from 0.1 GHz.

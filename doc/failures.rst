@@ -11,9 +11,10 @@ ngspice at the corner named, either in a block testbench of the cell
 concerned or in ``signoff sim`` and ``signoff run`` of signoff/savor.toml
 where the note says so. Notes 27 to 37 were met while drawing the core, and
 each says whether its figures come from the extracted layout or the
-schematic. Notes 38 on were met while building the control logic, the model,
-the calibration across the band and the noise estimate, and say where their
-figures come from.
+schematic. Notes 38 to 48 were met while building the control logic, the
+model, the calibration across the band and the noise estimate, and notes 49
+on while centring the bridge, redrawing the buffer for its currents and
+hardening the checks. Each says where its figures come from.
 
 1. Buffer stack headroom
 ------------------------
@@ -452,3 +453,73 @@ frequency makes ngspice reject many steps (note 41). With 0.25 ns the bench
 took 468 s at ss_cold and read 0.463 us against 0.467 us (extracted core,
 ``signoff sim`` of both variants at ss_cold), so both runs use 0.25 ns.
 
+49. Centring the bridge broke the coupling row
+----------------------------------------------
+
+Shortening the Rref units alone, to 5.88 um, centred the balance (24.50 and
+24.67 dB at ss_cold and ff_hot on the extracted coupler), but the coupler's
+own row read -3.5146 dB at tt against at least -3.5 dB, and 5.87 um read
+-3.5189 dB. The coupling depends only on the ratio of Rref to Rb, which had
+1.2 mdB of margin. Every unit was then shortened by the same 50 nm, Rref and
+the port dummies from 5.92 to 5.87 um and the arms and ring dummies from
+5.78 to 5.73 um, so the ratio stays where it was while the balance moves to
+about 50.6 ohm (``signoff sim signoff/savor_coupler.toml coupler_match`` and
+``signoff sim signoff/savor.toml directivity`` at the three corners).
+
+50. Full top vss rail unbalanced port and ref
+---------------------------------------------
+
+The vss rail ran under the port straps only. A top rail of the same 5.5 um
+over the Rb straps made the loading of port and ref worse, not better: the
+residual of the balance condition went from 5.8 to 12.7 fF, because the
+Rref columns' side coupling from ref to vss already offset the bottom rail.
+A 1.5 um top rail leaves 0.7 fF (capacitance extraction of the coupler).
+
+51. Termination switch columns over the rms limit
+-------------------------------------------------
+
+The termination switch's 0.23 um met1 source columns carry its on-state RF
+current, 9.21 mA rms at +6 dBm incident with the lowest on-resistance (46.9
+ohm at ff_hot, termination bench), which was 164 % of the kit's rms limit.
+Each column now has a met2 strap over its outer part and 14 to 16 via1
+where the strap hands back to met1. The extracted off capacitance rose from
+41.12 to 42.34 fF at tt and the on-off step from -24.69 to -25.63 fF
+(``signoff sim signoff/savor_term_switch.toml term_switch_off``), so the
+load standard's step is now -25.6 fF.
+
+52. Compression window before the LO bias settled
+-------------------------------------------------
+
+The compression fit window started at 30 ns, while the LO driver's input
+bias settles in 50 to 60 ns. The window is now 60 to 160 ns, one IF period,
+and each run is 30 ns longer. On the same waveforms (``signoff sim
+signoff/savor.toml compression`` at the three corners, the core as drawn at
+commit a95110e) P1dB moved as below, in dBm, short and open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 30 to 130 ns
+     - 60 to 160 ns
+   * - tt
+     - 2.761 / -3.292
+     - 2.867 / -3.249
+   * - ss_cold
+     - -0.014 / -5.033
+     - -0.012 / -5.159
+   * - ff_hot
+     - 5.102 / -1.793
+     - 5.689 / -1.680
+
+The worst figure, the open at ss_cold, fell by 0.13 dB and keeps 0.84 dB
+of margin.
+
+53. Logic bench blind between edges
+-----------------------------------
+
+The logic bench compared the outputs at the falling clock edge, where its
+requests also change, so a mutant that gated lo_en off while a pin change
+waited for the next rising edge gave failures = 0. The bench now counts
+every output change that is neither at a rising clock edge nor at the
+assertion of reset (718 on that mutant, tests/test_logic_mutants.py).
