@@ -237,14 +237,15 @@ The Rref units were then shortened so that ss_cold and ff_hot read alike on
 the extracted coupler, which puts the balance at about 50.6 ohm. Every arm
 unit was shortened by the same 50 nm, so the ratio of Rref to Rb, and with it
 the coupler's coupling at tt, stayed where it was (-3.498 dB against at least
--3.5 dB). The directivity bench ran at commit e2cda56 with the four core blocks
-extracted and the LO driver, IF amplifier and bias block on the schematic::
+-3.5 dB). The buffer was then redrawn for its currents. The directivity bench
+ran on that tree (commit 9553079) with the four core blocks extracted and the
+LO driver, IF amplifier and bias block on the schematic::
 
-    signoff sim signoff/outside/savor_crossed.toml directivity -j 2 \
+    signoff sim signoff/outside/savor_crossed.toml directivity -j 3 --samples 0 \
         --corner ss_cold_high_supply,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives,tt_cold_low_passives,tt_hot_high_passives
 
-At the same commit ``signoff sim signoff/savor.toml directivity --corner
-tt,ss_cold,ff_hot -j 2`` gives 42.58, 24.61 and 24.57 dB at tt, ss_cold and
+On the same tree ``signoff sim signoff/savor.toml directivity --corner
+tt,ss_cold,ff_hot`` gives 43.25, 24.68 and 24.47 dB at tt, ss_cold and
 ff_hot, against 39.15, 24.11 and 25.14 dB at the 51 ohm balance.
 
 Extraction gives capacitance only. For the last column the coupler's
@@ -253,9 +254,9 @@ estimated wiring (layout/coupler_wires.py) is put in series with its units,
 estimate's shift of the balance. The metal keeps its tt value at every
 corner. ``python3 layout/coupler_wires.py EXTRACTED OUT`` writes that netlist
 from the extracted coupler (``signoff extract signoff/savor_coupler.toml
-savor_coupler``), and the same command ran on a copy of the configuration
-that takes it as the coupler's extracted netlist. With it the locked corners
-read 39.42, 24.18 and 25.11 dB.
+savor_coupler``), and the same commands ran on copies of the two
+configurations that take it as the coupler's extracted netlist. With it the
+locked corners read 39.87, 24.24 and 25.01 dB.
 
 The table gives directivity in dB against the limit of 20 dB.
 
@@ -268,35 +269,35 @@ The table gives directivity in dB against the limit of 20 dB.
      - Centred, estimated wiring added
    * - ss_cold_high_supply
      - 24.11
-     - 24.61
-     - 24.18
+     - 24.68
+     - 24.24
    * - ff_hot_low_supply
      - 25.14
-     - 24.57
-     - 25.12
+     - 24.48
+     - 25.02
    * - ss_cold_low_passives
      - 21.30
-     - 20.92
-     - 21.29
+     - 20.86
+     - 21.22
    * - ff_hot_high_passives
      - 20.89
-     - 21.22
-     - 20.94
+     - 21.27
+     - 20.98
    * - tt_cold_low_passives
      - 21.40
-     - 21.02
-     - 21.40
+     - 20.96
+     - 21.33
    * - tt_hot_high_passives
      - 20.98
-     - 21.32
-     - 21.03
+     - 21.36
+     - 21.07
 
-The crossings of the resistors against temperature stay between 20.9 and
+The crossings of the resistors against temperature stay between 20.8 and
 21.4 dB, because centring moves the balance by about 0.4 ohm, far less than
 the resistors move there. On the extracted core the thinnest is now
-ss_cold_low_passives, 0.92 dB above the limit. The estimated wiring raises
+ss_cold_low_passives, 0.86 dB above the limit. The estimated wiring raises
 the balance by 0.32 ohm and undoes most of the centring, so with it
-ff_hot_high_passives is again the thinnest, at 20.94 dB. The supply
+ff_hot_high_passives is again the thinnest, at 20.98 dB. The supply
 crossings follow the locked corner whose resistors and temperature they
 share.
 
