@@ -8,7 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 BENCHES  := directivity chain compression supply leakage termination stability startup
 PYTHON   ?= python3
 
-.PHONY: deps chain test pytest signoff layout extract rtl logic flow noise model-sweep plots pictures crossed leakage-seeds load-step dc latch cputime lock
+.PHONY: deps chain test pytest signoff layout extract rtl logic flow noise model-sweep plots pictures crossed leakage-seeds load-step dc latch cputime currents lock
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner
@@ -172,6 +172,13 @@ plots:
 	  $(PYTHON) bench/correct_band.py $$(dirname $$terms) || exit 1; \
 	done
 	$(PYTHON) doc/plots/corrected_electrode.py $(SWEEP_RUN)
+
+# every drawn DC path above 0.1 mA at ff_hot against the kit's current limits,
+# written to doc/current_table.rst for the datasheet
+currents: extract
+	signoff sim signoff/savor_buffer.toml buffer_currents --corner ff_hot --samples 0 --out build/b_currents
+	signoff sim $(CONFIG) termination --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/b_term
+	$(PYTHON) layout/current_table.py --rst doc/current_table.rst build/b_currents build/b_term
 
 # operating point started with the IF outputs at vdd
 latch: extract

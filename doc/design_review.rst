@@ -290,7 +290,7 @@ source and its run.
        row stays missed, as section 13 of the plan shows for an untrimmed
        bridge.
      - Rows directivity and directivity_mismatch. @DIRECTIVITY@ Crossed
-       corners on the centred bridge: 20.92 to 24.61 dB extracted
+       corners on the centred bridge: 20.86 to 24.68 dB extracted
        (doc/crossed_corners.rst, section 4).
    * - 22
      - The wiring estimate (526, 526 and 271 mohm in Ra, Rb and the Rref
@@ -308,8 +308,8 @@ source and its run.
        net.
      - The estimate gives 526, 526 and 294 mohm (no imbalance between Ra
        and Rb, balance shift 318 mohm), and with it added in series the
-       locked corners read 39.42, 24.18 and 25.11 dB on the commit
-       e2cda56 coupler (doc/crossed_corners.rst, section 4). A new
+       locked corners read 39.87, 24.24 and 25.01 dB at commit 9553079
+       (doc/crossed_corners.rst, section 4). A new
        resistance extraction (parasitics "rc", a scratch configuration)
        gave 640, 640 and 603 mohm. The vss return is not the gap (68 mohm
        estimated, 57 extracted). The difference sits in the resistor heads,
