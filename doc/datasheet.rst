@@ -521,10 +521,14 @@ three standards are read with the electrode in place:
 
 The load standard is built from two DC readings of the resistance at rfin,
 with term_en low and high, through the bridge's own arm ratio, and from the
-switch's on-off capacitance step of -24.7 fF. That step was taken from the
+switch's on-off capacitance step of -25.6 fF. That step was taken from the
 extracted switch at tt (``signoff sim signoff/savor_term_switch.toml
 term_switch_off --corner tt``) and is fixed in model/savor/standards.py,
-because an untrimmed chip offers nothing else. The correction
+because an untrimmed chip offers nothing else. With the step 10 fF either
+side the corrected error of the tt chain moves from 0.00033 to 0.00078 and
+0.00095 (``make load-step``, extracted core, commit 370b02e).
+The correction rejects standards read over different frequency grids, and
+any non-finite reading, with the standard's name. The correction
 (model/savor/correction.py) solves directivity, source match and reflection
 tracking at each frequency from the three readings and their known
 reflections, corrects the electrode's reading, and writes the result as a
@@ -607,27 +611,80 @@ and bias block are not drawn, and neither is the top level.
      - Drawing
      - Area (um2)
    * - savor_term_switch
-     - 8-finger switch, four 5.73 um resistor units, gate resistor and drive
-     - 286
+     - 8-finger switch with met2-strapped source and drain columns, four
+       5.73 um resistor units, gate resistor and drive
+     - 339
    * - savor_coupler
      - 16 Ra, 16 Rb, 8 Rref and 4 port dummies in columns ABBARDRBAAB,
        inside 34 shorted dummies, port and ref on met3 turned 180 deg about
-       the centre
-     - 5365
+       the centre, vss rails under the port and the Rb straps
+     - 5360
    * - savor_mixer
      - cross-quad of the four switches, LO on met3 at right angles to the RF
        straps, mirrored IF on met4
      - 1911
    * - savor_buffer
      - pair and loads common-centroid, mirrored MIM coupling units, split
-       tails and degeneration, bias row
-     - 15506
+       tails and degeneration, bias row, via arrays sized for the ff_hot
+       currents, vdd and cbias crossing both gate lines alike
+     - 15727
 
-Pictures of the four drawings are in doc/ (``make pictures``). Extraction
-gives capacitance only. layout/coupler_wires.py estimates the wire
-resistance of the bridge arms from the drawn geometry: 526 mohm in each of
-Ra and Rb and 271 mohm in the Rref arm, which moves the balance by 0.29 ohm,
-an error term of -50.3 dB relative to the short.
+The coupler's pins connect at one point each, a 2 x 2 um pad at the centre
+of its spine, and the level above must connect there, because the spines
+themselves carry resistance (rfin's is 0.93 ohm end to end). The pads are
+listed below in the coupler's own coordinates, as printed by
+layout/coupler_wires.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Centre x (um)
+     - Centre y (um)
+   * - rfin
+     - met4
+     - 33.915
+     - 15.840
+   * - port
+     - met3
+     - 33.915
+     - -12.450
+   * - ref
+     - met3
+     - 33.915
+     - 44.130
+   * - vss
+     - met4
+     - 33.915
+     - -6.750
+
+Extraction gives capacitance only, so the wire resistance of the bridge
+arms is estimated from the drawn geometry by layout/coupler_wires.py: 526
+mohm in each of Ra and Rb, with no imbalance between them, and 294 mohm in
+the Rref arm, its vss return included. That moves the balance by 0.318 ohm,
+an error term of -49.7 dB relative to the short. With that wiring in series
+with the extracted coupler, directivity reads 39.87, 24.24 and 25.01 dB at
+tt, ss_cold and ff_hot, against 43.25, 24.68 and 24.47 dB without it (the
+receiver's directivity bench on the tree of commit 9553079,
+doc/crossed_corners.rst). A resistance extraction of the coupler alone,
+outside sign-off, gave 640, 640 and 603 mohm. It ties each resistor terminal
+to one corner of its head, about 1 ohm a head above the estimate while the
+kit's resistor model already holds the contact, so it is read as an upper
+bound (design review, finding 22).
+
+Every DC path above 0.1 mA in the drawn blocks is held to the kit's current
+limits at Tj 90 C (technology LEF of sky130_fd_sc_hd), with its current at
+ff_hot. The termination switch carries no DC current, so its RF current at
++6 dBm incident is held to the rms limits of the metals and to the average
+limits of the cuts. The mixer's DC paths are its bleed strings, at most
+about 40 uA from their 50 kohm and more, and the coupler has no DC path
+(its RF current at +6 dBm incident is at most 17.8 mA rms in the port
+spine, against 34.7 mA). The table is written by ``make currents`` (the
+buffer's operating point at ff_hot and the termination bench, extracted, at
+commit 9553079). The worst path uses 67 % of its limit.
+
+.. include:: current_table.rst
 
 .. image:: savor_coupler_layout.png
    :width: 45 %
@@ -639,9 +696,58 @@ an error term of -50.3 dB relative to the short.
 -----------------------
 
 Every binding row of the specification is met at every corner. The stretch
-directivity of 25 dB is missed at ss_cold (24.11 dB), and as a stretch row it
-gates nothing. Two misses that no row judges stand in signoff/pending, which
-CI prints:
+directivity of 25 dB is missed (@STRETCH@), and as a stretch row it gates
+nothing. It stays missed for the reason below.
+
+The matched-load reading of the bridge depends on the absolute value of
+res_high_po against the fixed 50 ohm load, and at ss_cold on nothing else.
+The balance is centred (Rref of about 50.6 ohm, arms of 24.8 ohm) so that
+ss_cold and ff_hot read alike. Lower arms would lower that sensitivity, but
+they cost more than they gain when measured per incident wave at the port.
+With a short, the bridge's output over the incident wave is
+Ra·Rref / (Z0/2 · (Rb + Rref)), so the signal falls faster than it does per
+generator EMF. With an open, the port gate swings twice the incident wave
+whatever the arms, and the buffer's common mode grows as the arms fall. The
+table gives an ideal bridge centred at each arm value, with other errors of
+-60 dB (what the extracted core shows) and -50 dB (the plan's budget) added
+linearly. It was worked with a numpy model of the bridge and was not
+simulated. a is the incident wave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arms (400 ohm units)
+     - Ideal, worst corner
+     - Other errors -60 / -50 dB
+     - Signal per incident wave
+     - Open-port common mode
+   * - 25 ohm (16), balanced at 51 ohm
+     - 24.16 dB
+     - 24.0 / 23.7 dB
+     - 0 dB
+     - 1.67 a
+   * - 25 ohm (16), centred
+     - 24.55 dB
+     - 24.4 / 24.1 dB
+     - 0 dB
+     - 1.67 a
+   * - 16.7 ohm (24), centred
+     - 25.39 dB
+     - 25.2 / 24.9 dB
+     - -2.5 dB
+     - 1.75 a
+   * - 12.5 ohm (32), centred
+     - 25.93 dB
+     - 25.8 / 25.4 dB
+     - -4.5 dB
+     - 1.80 a
+
+Reaching 25 dB at every locked corner would cost about 4.5 dB of conversion
+gain (ff_hot to about 10 dB) and of noise, and open-port compression, the
+thinnest margin, would lose about 0.5 dB. Without trimming, which the
+specification excludes, the stretch is out of reach at the resistor corners.
+
+Misses that no row judges stand in signoff/pending, which CI prints:
 
 - The model's compression curve is optimistic. Its P1dB lies 1.0 to 2.3 dB
   above the transistors' at every corner (section 4), because it takes the
@@ -653,17 +759,22 @@ CI prints:
   duty cycle and current, the buffer's gain and the bias of its cascode
   replica, the IF amplifier's current and top-code gain, and the coupler's
   port and rfin match and its coupling at ss_cold.
+- The LO's 50 ohm termination and the LO driver return through the vdd and
+  vss that the coupler's references share, while every bench ties vss to an
+  ideal ground. With vss behind 0.5 nH and 0.2 ohm the schematic receiver's
+  leakage bench read -34.4, -35.2 and -33.4 dBm at tt, ss_cold and ff_hot,
+  against -45 dBm. The LO driver's own supply domain, and package models on
+  every pin of the leakage bench, are not built yet.
 
 The figures are limited by what was simulated, as follows.
 
 - Wire resistance is not simulated, because extraction gives capacitance
   only. It is estimated for the bridge arms (section 8).
-- The top level is not drawn, so coupling between blocks is in no figure.
-  LO leakage reads far below its limit for that reason. On five fixed
-  mismatch seeds at tt the leakage bench gave -107.05 dBm at worst
-  (schematic, ``make leakage-seeds``, doc/crossed_corners.rst).
+- The top level is not drawn and the benches ground vss ideally, so coupling
+  between blocks and through shared returns is in no figure. LO leakage
+  reads far below its limit for that reason. On five fixed mismatch seeds at
+  tt the leakage bench gave -107.05 dBm at worst (schematic, ``make
+  leakage-seeds``, doc/crossed_corners.rst).
 - The LO driver, IF amplifier and bias block are simulated from their
   schematics, with junction areas and estimated wire loads.
-- The model's mixer term is measured with the buffer and IF amplifier around
-  it, so its agreement with the chain is tight by construction (section 4).
 - Noise is an estimate from .noise (section 7).
