@@ -69,7 +69,10 @@ are in doc/failures.rst.
 `make` runs the chain bench at tt and prints its figures. `make test` runs
 what CI runs: the pytest cases, the layouts and their extraction, the Icarus
 image of the control logic, then `signoff run`, whole, on each configuration
-in signoff/. Other targets are listed below.
+in signoff/. Both first install the Python packages of requirements.txt
+(`make deps`, again whenever that file changes), so on a new machine with
+the tools below these two commands do all the set-up. Other targets are
+listed below.
 
 | Target | Runs |
 |---|---|
@@ -78,7 +81,8 @@ in signoff/. Other targets are listed below.
 | `make leakage-seeds` | LO leakage on five fixed mismatch seeds at tt (outside CI) |
 | `make load-step` | the chain at tt, corrected with the load standard's step and with 10 fF either side |
 | `make dc` | Vds - Vdsat of every buffer device at each corner, on the schematic |
-| `make latch` | the operating point started with the IF outputs at vdd |
+| `make latch` | the operating point started with the IF outputs at vdd, and the bias gates' operating points that the start-up check holds to |
+| `make currents` | every drawn DC path above 0.1 mA at ff_hot against the kit's current limits, written to doc/current_table.rst |
 | `make cputime` | CPU time of each bench at tt |
 | `make rtl`, `make logic`, `make flow` | Icarus image of savor_ctrl for the co-simulation, the logic bench and reset test, the OpenROAD flow |
 | `make noise` | noise estimate from .noise at the three corners (outside CI) |
@@ -104,9 +108,9 @@ The repository is laid out as follows.
 |---|---|
 | netlist | one SPICE file per block, and savor_rx |
 | bench | ngspice decks and their post scripts |
-| layout | gdstk scripts of the drawn blocks, finger merging, wire estimate, pictures |
+| layout | gdstk scripts of the drawn blocks, finger merging, wire estimate, current table, pictures |
 | model | receiver model, phasor extraction and one-port correction (package savor) |
 | rtl, flow | savor_ctrl, its benches, and its OpenROAD script |
 | signoff | configurations, copies of the locked limits, pending list; outside/ holds the configurations that CI does not run |
-| tests | pytest cases, their inputs, planted faults |
+| tests | pytest cases, their inputs, planted faults, and mutants of the control logic that the logic bench must fail |
 | doc | datasheet, control logic, design review, failure notes, crossed corners, plots and their scripts |
