@@ -19,11 +19,14 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 from chain_post import if_phasor, incident_wave  # noqa: E402
 from compression_post import level_point  # noqa: E402
-from savor import read_wrdata, tone_phasor  # noqa: E402
+from savor import read_wrdata  # noqa: E402
 from savor.compression import compression_point  # noqa: E402
-from savor.large_signal import BufferCurve, SwingCurve, compression_curve  # noqa: E402
-from savor.receiver import (CODES, TERMINATIONS, TOP_CODE, Blocks, BridgeRuns,  # noqa: E402
-                            ReceiverModel, gamma_of, pair_transfer)
+from savor.figures import MODEL_LEVELS, model_figures  # noqa: E402
+from savor.large_signal import compression_curve  # noqa: E402
+from savor.receiver import CODES, TERMINATIONS, TOP_CODE, ReceiverModel  # noqa: E402
+from savor.terms import (TERMINATION_OHM, blocks_from_runs, buffer_curve,  # noqa: E402
+                         buffer_impedance, column, if_input_impedance, load_network,
+                         source_network, split_ac, swing_curve)
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -34,16 +37,14 @@ LO_HZ              = 2.0e9
 IF_HZ              = 10e6
 CHAIN_EMF          = 0.065
 BAND               = (0.1e9, 2.01e9)
-TERMINATION_OHM    = {"short": 1e-6, "open": 1e12, "match": 50.0}
 BRIDGE_SOURCE      = 16.8
-MIXER_DRIVE        = 0.012
+RING_DRIVE         = 0.02
 MIXER_STOP         = 140e-9
 MIXER_WINDOW       = (40e-9, 140e-9)
 GATE_SPAN          = 0.7
 GATE_STEP          = 0.05
 SWING_SPAN         = 1.0
 SWING_STEP         = 0.025
-MODEL_LEVELS       = np.arange(-30.0, 10.01, 0.5)
 
 # The ring shows the IF amplifier a switch's on resistance in series with the
 # buffer's 194 ohm load, folded down from the LO, so about 240 ohm a side. The
@@ -51,8 +52,10 @@ MODEL_LEVELS       = np.arange(-30.0, 10.01, 0.5)
 # independent of this value.
 IF_SOURCE          = 240.0
 
-# sweep outside CI
+# Sweep outside CI. The mixer is simulated at the sweep points only, and the
+# chain also at the check points, where the model interpolates its mixer terms.
 SWEEP_POINTS       = ((0.11e9, 0.1e9), (0.5e9, 0.49e9), (1.0e9, 0.99e9), (2.01e9, 2.0e9))
+CHECK_POINTS       = ((1.51e9, 1.5e9),)
 SWEEP_EMF          = (0.116, 0.231, 0.410, 0.651, 0.919, 1.458, 2.311)
 COMPRESSION_STOP   = 130e-9
 
@@ -103,7 +106,8 @@ def blocks_ac_deck(header, netlist):
         saves += [f"v(port_{name})", f"v(xrx_{name}.ref)", f"vsense_{name}#branch",
                   f"v(xrx_{name}.xbuffer.gatep)", f"v(xrx_{name}.xbuffer.gaten)"]
 
-    # buffer from the bridge's source impedance into the parked mixer
+    # Buffer open-circuit from the bridge's source impedance, differential and
+    # common mode. 1 Gohm gives the coupled outputs their DC level.
     for drive, (plus, minus) in (("dm", ("0.5", "-0.5")), ("cm", ("1", "1"))):
         lines += [f"xbias_{drive} vdd 0 ibuf_{drive} iif_{drive} vcm_{drive} vmix_{drive} savor_bias",
                   f"vdrivep_{drive} drivep_{drive} 0 dc 0 ac {plus}",
@@ -112,16 +116,18 @@ def blocks_ac_deck(header, netlist):
                   f"rsourcen_{drive} driven_{drive} inn_{drive} {BRIDGE_SOURCE}",
                   f"xbuffer_{drive} inp_{drive} inn_{drive} outp_{drive} outn_{drive} vdd 0 "
                   f"ibuf_{drive} savor_buffer",
-                  f"rlo_{drive} lo_{drive} 0 50",
-                  f"xlo_{drive} lo_{drive} 0 lop_{drive} lon_{drive} vdd 0 savor_lo_driver",
-                  f"xmixer_{drive} outp_{drive} outn_{drive} lop_{drive} lon_{drive} mixp_{drive} "
-                  f"mixn_{drive} vmix_{drive} 0 savor_mixer",
-                  f"xifamp_{drive} mixp_{drive} mixn_{drive} ifp_{drive} ifn_{drive} 0 vdd "
-                  f"vcm_{drive} vdd 0 iif_{drive} savor_if_amp",
-                  f"cifp_{drive} ifp_{drive} 0 1p",
-                  f"cifn_{drive} ifn_{drive} 0 1p",
-                  f"rif_{drive} ifp_{drive} ifn_{drive} 10k"]
+                  f"rdcp_{drive} outp_{drive} 0 1g",
+                  f"rdcn_{drive} outn_{drive} 0 1g"]
         saves += [f"v(inp_{drive})", f"v(inn_{drive})", f"v(outp_{drive})", f"v(outn_{drive})"]
+
+    # buffer output impedance, inputs quiet behind the bridge's source impedance
+    lines += ["xbias_z vdd 0 ibuf_z iif_z vcm_z vmix_z savor_bias",
+              f"rsourcep_z inp_z 0 {BRIDGE_SOURCE}",
+              f"rsourcen_z inn_z 0 {BRIDGE_SOURCE}",
+              "xbuffer_z inp_z inn_z outp_z outn_z vdd 0 ibuf_z savor_buffer",
+              "voutp_z outp_z 0 dc 0 ac 0.5",
+              "voutn_z outn_z 0 dc 0 ac -0.5"]
+    saves += ["v(outp_z)", "v(outn_z)", "voutp_z#branch", "voutn_z#branch"]
 
     # IF amplifier at each code, from the mixer's source impedance
     if_saves = []
@@ -140,7 +146,8 @@ def blocks_ac_deck(header, netlist):
                   f"cifp_g{code} outp_g{code} 0 1p",
                   f"cifn_g{code} outn_g{code} 0 1p",
                   f"rif_g{code} outp_g{code} outn_g{code} 10k"]
-        if_saves += [f"v(inp_g{code})", f"v(inn_g{code})", f"v(outp_g{code})", f"v(outn_g{code})"]
+        if_saves += [f"v(inp_g{code})", f"v(inn_g{code})", f"v(outp_g{code})", f"v(outn_g{code})",
+                     f"vifp_g{code}#branch", f"vifn_g{code}#branch"]
 
     # One sweep from the IF upwards on a 10 MHz grid holds both the IF point
     # and the band, and saves a second operating point of the whole deck.
@@ -218,36 +225,48 @@ def max_step(lo_hz):
     return min(100e-12, 0.02 / lo_hz)
 
 
-def mixer_deck(header, netlist, points):
-    lines = [preamble("SAVOR model: buffer, mixer and LO driver transient", header, netlist),
+def ring_deck(header, netlist, points, source, load):
+    """Mixer and LO driver, driven through the buffer's output network and
+    loaded by the IF amplifier's input at the IF."""
+    if load.henry:
+        reactive = [f"lloadp ifp icm {load.henry:.6g}", f"lloadn ifn icm {load.henry:.6g}"]
+    else:
+        reactive = [f"cloadp ifp icm {load.farad:.6g}", f"cloadn ifn icm {load.farad:.6g}"]
+    lines = [preamble("SAVOR model: mixer and LO driver transient", header, netlist, top=False),
              ".param rf_hz=2.01g lo_hz=2g",
              "vsupply supply 0 dc {vdd}",
              "lsupply supply supply_l 1n",
              "rsupply supply_l vdd 0.5",
              "xbias vdd 0 ibuf iif vcm vmix savor_bias",
-             f"vdrivep drivep 0 dc 0 sin(0 {MIXER_DRIVE / 2:g} {{rf_hz}})",
-             f"vdriven driven 0 dc 0 sin(0 {-MIXER_DRIVE / 2:g} {{rf_hz}})",
-             f"rsourcep drivep inp {BRIDGE_SOURCE}",
-             f"rsourcen driven inn {BRIDGE_SOURCE}",
-             "xbuffer inp inn outp outn vdd 0 ibuf savor_buffer",
-             "xmixer outp outn lop lon mixp mixn vmix 0 savor_mixer",
+
+             # buffer output as a Thevenin source
+             f"vdrivep drivep 0 dc 0 sin(0 {RING_DRIVE / 2:g} {{rf_hz}})",
+             f"vdriven driven 0 dc 0 sin(0 {-RING_DRIVE / 2:g} {{rf_hz}})",
+             f"rshuntp drivep tapp {source.shunt_ohm:.6g}",
+             f"cshuntp drivep tapp {source.shunt_farad:.6g}",
+             f"cseriesp tapp sensep {source.series_farad:.6g}",
+             "vsensep sensep rfp dc 0",
+             f"rshuntn driven tapn {source.shunt_ohm:.6g}",
+             f"cshuntn driven tapn {source.shunt_farad:.6g}",
+             f"cseriesn tapn sensen {source.series_farad:.6g}",
+             "vsensen sensen rfn dc 0",
+
+             "xmixer rfp rfn lop lon ifp ifn vmix 0 savor_mixer",
              "vlo lo_gen 0 dc 0 sin(0 0.6325 {lo_hz})",
              "rlo lo_gen lo 50",
              "vlo_en lo_en_gen 0 dc {vdd}",
              "rlo_en lo_en_gen lo_en 1k",
              "xlo lo lo_en lop lon vdd 0 savor_lo_driver",
-             "vg10 g10_gen 0 dc 0",
-             "rg10 g10_gen g10 1k",
-             "vg20 g20_gen 0 dc {vdd}",
-             "rg20 g20_gen g20 1k",
-             "xifamp mixp mixn ifp ifn g10 g20 vcm vdd 0 iif savor_if_amp",
-             "cifp ifp 0 1p",
-             "cifn ifn 0 1p",
-             "rif ifp ifn 10k",
+
+             # IF amplifier's input at the IF, returned to its common mode
+             "vicm icm 0 dc {0.3*vdd}",
+             f"rloadp ifp icm {load.ohm:.6g}",
+             f"rloadn ifn icm {load.ohm:.6g}",
+             *reactive,
              ".nodeset v(xlo.c)={vdd} v(xlo.d)=0 v(xlo.p1)={vdd} v(xlo.n1)=0",
              "+ v(xlo.p2)=0 v(xlo.n2)={vdd} v(lop)={vdd} v(lon)=0",
              CONTROL_HEAD]
-    nodes = "v(inp) v(inn) v(outp) v(outn) v(mixp) v(mixn)"
+    nodes = "v(rfp) v(rfn) v(ifp) v(ifn) vsensep#branch vsensen#branch"
     for index, (rf_hz, lo_hz) in enumerate(points):
         ceiling = max_step(lo_hz)
         lines += [f"alterparam rf_hz={rf_hz:g}", f"alterparam lo_hz={lo_hz:g}", "reset",
@@ -328,176 +347,6 @@ def run_deck(folder, name, text, outputs):
 
 
 # ----------------------------------------------------------------------------
-# Block terms from the simulator's output
-# ----------------------------------------------------------------------------
-
-def column(run, name):
-    if name not in run:
-        raise ValueError(f"no vector {name}")
-    return np.asarray(run[name])
-
-
-def bridge_runs(band):
-    frequency = np.real(column(band, "frequency"))
-    tables = {key: {} for key in ("port", "ref", "port_amp", "gate_p", "gate_n")}
-    for name in TERMINATIONS:
-        tables["port"][name] = column(band, f"v(port_{name})")
-        tables["ref"][name] = column(band, f"v(xrx_{name}.ref)")
-        tables["port_amp"][name] = column(band, f"vsense_{name}#branch")
-        tables["gate_p"][name] = column(band, f"v(xrx_{name}.xbuffer.gatep)")
-        tables["gate_n"][name] = column(band, f"v(xrx_{name}.xbuffer.gaten)")
-    gamma = {name: gamma_of(TERMINATION_OHM[name]) for name in TERMINATIONS}
-    return BridgeRuns(frequency=frequency, gamma=gamma, **tables)
-
-
-def buffer_terms(band):
-    drives, outputs = [], []
-    for drive in ("dm", "cm"):
-        drives.append((column(band, f"v(inp_{drive})"), column(band, f"v(inn_{drive})")))
-        outputs.append(column(band, f"v(outp_{drive})") - column(band, f"v(outn_{drive})"))
-    return pair_transfer(drives, outputs)
-
-
-def if_gains(if_run):
-    gains = {}
-    for code in CODES:
-        inputs = column(if_run, f"v(inp_g{code})") - column(if_run, f"v(inn_g{code})")
-        outputs = column(if_run, f"v(outp_g{code})") - column(if_run, f"v(outn_g{code})")
-        gains[code] = complex(outputs[0] / inputs[0])
-    return gains
-
-
-def tones(rf_hz, lo_hz, target):
-    known = [lo_hz, rf_hz, 2 * lo_hz - rf_hz, 2 * lo_hz, rf_hz + lo_hz, 3 * lo_hz,
-             rf_hz - lo_hz]
-    return tuple(tone for tone in known if abs(tone - target) > 1e3)
-
-
-def mixer_conversion(run, rf_hz, lo_hz, buffer_p, buffer_n):
-    """IF at the mixer output over the RF at its input and over the RF that
-    the parked-LO buffer terms predict, and the ratio of those two RF values."""
-    time = column(run, "time")
-    if_hz = rf_hz - lo_hz
-
-    def phasor(signal, tone):
-        return tone_phasor(time, signal, tone, *MIXER_WINDOW, others=tones(rf_hz, lo_hz, tone))
-
-    drive_p = phasor(column(run, "v(inp)"), rf_hz)
-    drive_n = phasor(column(run, "v(inn)"), rf_hz)
-    rf = phasor(column(run, "v(outp)") - column(run, "v(outn)"), rf_hz)
-    intermediate = phasor(column(run, "v(mixp)") - column(run, "v(mixn)"), if_hz)
-    predicted = buffer_p * drive_p + buffer_n * drive_n
-    return intermediate / rf, intermediate / predicted, rf / predicted
-
-
-def buffer_curve(run):
-    gate_p = column(run, "v(xbuffer.gatep)") - column(run, "v(xbuffer.gbias)")
-    gate_n = column(run, "v(xbuffer.gaten)") - column(run, "v(xbuffer.gbias)")
-    output = column(run, "v(xbuffer.loadp)") - column(run, "v(xbuffer.loadn)")
-    axis_p = np.unique(np.round(gate_p, 6))
-    axis_n = np.unique(np.round(gate_n, 6))
-    if axis_p.size * axis_n.size != output.size:
-        raise ValueError("buffer DC sweep is not a full grid")
-    # ngspice sweeps the first source fastest
-    table = output.reshape(axis_n.size, axis_p.size)
-    if not np.allclose(gate_p.reshape(table.shape)[0], axis_p, atol=1e-5):
-        raise ValueError("buffer DC sweep is out of order")
-    return BufferCurve(offset_p=axis_p, offset_n=axis_n, output=table)
-
-
-def swing_curve(run):
-    inputs = column(run, "v(swinp)") - column(run, "v(swinn)")
-    outputs = column(run, "v(swoutp)") - column(run, "v(swoutn)")
-    return SwingCurve(input=inputs, output=outputs)
-
-
-def transistor_gain_db(run, rf_hz, lo_hz):
-    """Chain conversion gain by the chain bench's own phasor method."""
-    reading = if_phasor(run, rf_hz, lo_hz)
-    return 20 * np.log10(abs(reading) / abs(incident_wave(run, rf_hz, lo_hz)))
-
-
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-
-def split_ac(run):
-    """The IF point and the band from the one AC sweep."""
-    frequency = np.real(column(run, "frequency"))
-    at_if = np.flatnonzero(abs(frequency - IF_HZ) < 1)
-    in_band = (frequency > BAND[0] - 1) & (frequency < BAND[1] + 1)
-    if at_if.size != 1 or np.count_nonzero(in_band) < 2:
-        raise ValueError("AC sweep lacks the IF point or the band")
-    return ({name: values[in_band] for name, values in run.items()},
-            {name: values[at_if] for name, values in run.items()})
-
-
-def build_model(run, mixer_runs, points):
-    """Receiver model from the block runs; mixer_runs pair with points."""
-    band, if_run = split_ac(run)
-    bridge = bridge_runs(band)
-    buffer_p, buffer_n = buffer_terms(band)
-
-    # A parked ring ties the buffer to the mixer's 2 pF IF capacitor, which a
-    # running ring does not, so with the LO running the buffer's output reads
-    # about 6 dB above the parked-LO prediction. The mixer term is therefore
-    # referred to that prediction, which carries the change of load with it.
-    conversions, plain, loading = [], [], []
-    for transient, (rf_hz, lo_hz) in zip(mixer_runs, points):
-        index = np.argmin(abs(bridge.frequency - rf_hz))
-        if abs(bridge.frequency[index] - rf_hz) > 1e6:
-            raise ValueError(f"no buffer term at {rf_hz:g} Hz")
-        direct, referred, ratio = mixer_conversion(transient, rf_hz, lo_hz,
-                                                   buffer_p[index], buffer_n[index])
-        conversions.append(referred)
-        plain.append(direct)
-        loading.append(ratio)
-    blocks = Blocks(bridge=bridge, buffer_p=buffer_p, buffer_n=buffer_n,
-                    mixer_frequency=np.array([rf for rf, _ in points]),
-                    mixer_conversion=np.array(conversions), if_gain=if_gains(if_run),
-                    emf=CHAIN_EMF)
-    return ReceiverModel(blocks), plain, loading
-
-
-def model_figures(model, buffer_dc, swing_dc, chain_run, plain, loading,
-                  rf_hz=RF_HZ, lo_hz=LO_HZ):
-    """Figures of the model, and of the chain's short transient at rf_hz if given."""
-    gain = {code: model.at(model.conversion_gain_db(code), rf_hz)[0].real for code in CODES}
-    at_rf = np.argmin(abs(model.frequency - rf_hz))
-    in_band = model.frequency <= 2.0e9 + 1
-    figures = {}
-    if chain_run is not None:
-        transistor = transistor_gain_db(chain_run, rf_hz, lo_hz)
-        figures = {"gain_error_db": abs(gain[TOP_CODE] - transistor),
-                   "transistor_gain_db": transistor}
-    figures |= {"gain_db": gain[TOP_CODE],
-                "gain_code10_db": gain[10],
-                "gain_code0_db": gain[0],
-                "directivity_db": float(np.min(model.raw_directivity_db()[in_band])),
-                "bridge_db": 20 * np.log10(abs(model.bridge.port["short"][at_rf]
-                                               - model.bridge.ref["short"][at_rf])
-                                           / abs(model.incident("short")[at_rf])),
-                "buffer_gain_db": 20 * np.log10(abs(model.blocks.buffer_p[at_rf]
-                                                    - model.blocks.buffer_n[at_rf]) / 2),
-                "buffer_cm_to_dm_db": 20 * np.log10(abs(model.blocks.buffer_p[at_rf]
-                                                        + model.blocks.buffer_n[at_rf])
-                                                    / abs(model.blocks.buffer_p[at_rf]
-                                                          - model.blocks.buffer_n[at_rf]) * 2),
-                "mixer_db": 20 * np.log10(abs(model.at(model.mixer(), rf_hz)[0])),
-                "mixer_plain_db": 20 * np.log10(abs(plain[-1])),
-                "mixer_loading_db": 20 * np.log10(abs(loading[-1]))}
-    for code in CODES:
-        figures[f"if_gain_code{code}_db"] = 20 * np.log10(abs(model.blocks.if_gain[code]))
-    for name in ("short", "open"):
-        _, _, p1db, compressed = compression_curve(model, name, MODEL_LEVELS, buffer_dc,
-                                                   swing_dc, rf_hz)
-        figures[f"p1db_{name}_dbm"] = p1db
-        figures[f"compressed_{name}"] = int(compressed)
-    figures["p1db_dbm"] = figures["p1db_short_dbm"]
-    return figures
-
-
-# ----------------------------------------------------------------------------
 # Sweep output
 # ----------------------------------------------------------------------------
 
@@ -521,6 +370,12 @@ def logged_value(log_text, name):
     if len(found) != 1:
         raise ValueError(f"expected one '{name}' line")
     return float(found[0])
+
+
+def transistor_gain_db(run, rf_hz, lo_hz):
+    """Chain conversion gain by the chain bench's own phasor method."""
+    reading = if_phasor(run, rf_hz, lo_hz)
+    return 20 * np.log10(abs(reading) / abs(incident_wave(run, rf_hz, lo_hz)))
 
 
 def write_sweep(folder, model, buffer_dc, swing_dc, chain_runs, compression_runs, chain_log,
@@ -554,15 +409,18 @@ def write_sweep(folder, model, buffer_dc, swing_dc, chain_runs, compression_runs
     write_csv(folder / "compression.csv", ["load", "incident_dbm", "output_v", "gain_db"], rows)
 
     rows = []
-    for run, (rf_hz, lo_hz) in zip(chain_runs, SWEEP_POINTS):
+    for run, (rf_hz, lo_hz) in zip(chain_runs, SWEEP_POINTS + CHECK_POINTS):
         measured = transistor_gain_db(run, rf_hz, lo_hz)
-        predicted = model.at(gains[TOP_CODE], rf_hz)[0].real
-        rows.append([rf_hz, lo_hz, float(measured), float(predicted),
-                     float(predicted - measured)])
+        predicted = float(model.gain_at(rf_hz)[0])
+        simulated = int(np.any(abs(model.blocks.mixer_frequency - rf_hz) < 1))
+        rows.append([rf_hz, lo_hz, float(measured), predicted, predicted - float(measured),
+                     simulated])
+        origin = "simulated" if simulated else "interpolated"
         print(f"sweep_gain_{rf_hz / 1e9:.2f}ghz: transistor {measured:.3f} dB, "
-              f"model {predicted:.3f} dB")
+              f"model {predicted:.3f} dB, mixer term {origin}")
     write_csv(folder / "transistor_gain.csv",
-              ["rf_hz", "lo_hz", "transistor_gain_db", "model_gain_db", "difference_db"], rows)
+              ["rf_hz", "lo_hz", "transistor_gain_db", "model_gain_db", "difference_db",
+               "mixer_simulated"], rows)
 
     rows = []
     for name, short_on in (("short", 1), ("open", 0)):
@@ -604,28 +462,44 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     points = SWEEP_POINTS if arguments.sweep else ((RF_HZ, LO_HZ),)
+    chain_points = points + CHECK_POINTS if arguments.sweep else points
 
-    # block simulations
+    # bridge, buffer and IF amplifier, which set the mixer's source and load
     run_deck(folder, "blocks_ac", blocks_ac_deck(header, netlist), ["blocks_ac.txt"])
+    ac_run = read_wrdata(folder / "blocks_ac.txt")
+    band, if_run = split_ac(ac_run, IF_HZ, BAND)
+    source = source_network(np.real(column(band, "frequency")), buffer_impedance(band))
+    load = load_network(if_input_impedance(if_run, TOP_CODE), IF_HZ)
+    print(f"buffer_network: {source.series_farad * 1e12:.4f} pF in series with "
+          f"{source.shunt_ohm:.2f} ohm and {source.shunt_farad * 1e15:.2f} fF, "
+          f"misfit {100 * source.misfit:.2f} %")
+    print(f"if_load: {load.ohm:.1f} ohm with {load.henry * 1e6:.2f} uH or "
+          f"{load.farad * 1e15:.2f} fF a side")
+
     run_deck(folder, "buffer_dc", buffer_dc_deck(header, netlist), ["buffer_dc.txt"])
     run_deck(folder, "swing_dc", swing_dc_deck(header, netlist), ["swing_dc.txt"])
     mixer_files = [f"mixer_{index}.txt" for index in range(len(points))]
-    run_deck(folder, "mixer", mixer_deck(header, netlist, points), mixer_files)
+    run_deck(folder, "mixer", ring_deck(header, netlist, points, source, load), mixer_files)
 
     # chain short transient
-    chain_files = [] if arguments.blocks else [f"chain_{index}.txt" for index in range(len(points))]
+    chain_files = [] if arguments.blocks \
+        else [f"chain_{index}.txt" for index in range(len(chain_points))]
     if chain_files:
-        chain_log = run_deck(folder, "chain", chain_deck(header, netlist, points, arguments.sweep),
+        chain_log = run_deck(folder, "chain",
+                             chain_deck(header, netlist, chain_points, arguments.sweep),
                              chain_files)
 
-    model, plain, loading = build_model(read_wrdata(folder / "blocks_ac.txt"),
-                                        [read_wrdata(folder / name) for name in mixer_files],
-                                        points)
+    blocks = blocks_from_runs(ac_run, [read_wrdata(folder / name) for name in mixer_files],
+                              points, IF_HZ, BAND, MIXER_WINDOW, CHAIN_EMF)
+    model = ReceiverModel(blocks)
     buffer_dc = buffer_curve(read_wrdata(folder / "buffer_dc.txt"))
     swing_dc = swing_curve(read_wrdata(folder / "swing_dc.txt"))
     chain_runs = [read_wrdata(folder / name) for name in chain_files]
-    figures = model_figures(model, buffer_dc, swing_dc, chain_runs[-1] if chain_runs else None,
-                            plain, loading)
+    transistor = None
+    if chain_runs:
+        transistor = transistor_gain_db(chain_runs[chain_points.index((RF_HZ, LO_HZ))],
+                                        RF_HZ, LO_HZ)
+    figures = model_figures(model, buffer_dc, swing_dc, transistor, RF_HZ)
     unread = [name for name, value in figures.items() if not np.isfinite(value)]
     if unread:
         raise ValueError(f"no finite value for {', '.join(unread)}")

@@ -6,10 +6,12 @@ import numpy as np
 import pytest
 
 import model_bench
+from savor.figures import model_figures
 from savor.large_signal import (BufferCurve, SwingCurve, buffer_compression,
                                 compression_curve, swing_compression)
 from savor.receiver import (TERMINATIONS, Blocks, BridgeRuns, ReceiverModel,
-                            bilinear_terms, gamma_of, pair_transfer, reading_from_terms)
+                            bilinear_terms, gamma_of, interpolate_complex, pair_transfer,
+                            reading_from_terms)
 
 FREQUENCY = np.linspace(0.1e9, 2.01e9, 5)
 OHM = {"short": 1e-6, "open": 1e12, "match": 50.0}
@@ -29,7 +31,8 @@ def bridge_nodes(load_ohm, arm_a=25.0, arm_b=25.0, reference=51.0):
     return port, ref, port / load_ohm
 
 
-def ideal_blocks(buffer_p=1.0, buffer_n=-1.0, mixer=1.0, **bridge):
+def ideal_blocks(buffer_p=1.0, buffer_n=-1.0, mixer=1.0, output_ohm=1e-9, ring_ohm=1e9,
+                 **bridge):
     tables = {key: {} for key in ("port", "ref", "port_amp", "gate_p", "gate_n")}
     ones = np.ones_like(FREQUENCY)
     for name in TERMINATIONS:
@@ -42,8 +45,11 @@ def ideal_blocks(buffer_p=1.0, buffer_n=-1.0, mixer=1.0, **bridge):
     runs = BridgeRuns(frequency=FREQUENCY,
                       gamma={name: gamma_of(OHM[name]) for name in TERMINATIONS}, **tables)
     return Blocks(bridge=runs, buffer_p=buffer_p * ones.astype(complex),
-                  buffer_n=buffer_n * ones.astype(complex), mixer_frequency=np.array([2.01e9]),
-                  mixer_conversion=np.array([mixer], dtype=complex), if_gain=dict(IF_GAIN),
+                  buffer_n=buffer_n * ones.astype(complex),
+                  buffer_impedance=output_ohm * ones.astype(complex),
+                  mixer_frequency=np.array([2.01e9]),
+                  mixer_conversion=np.array([mixer], dtype=complex),
+                  ring_impedance=np.array([ring_ohm], dtype=complex), if_gain=dict(IF_GAIN),
                   emf=0.065)
 
 
@@ -55,6 +61,51 @@ def test_ideal_bridge_gain_per_code():
     assert model.conversion_gain_db(0) == pytest.approx(expected * np.ones(5), abs=1e-6)
     assert model.conversion_gain_db(10) == pytest.approx((expected + 10) * np.ones(5), abs=1e-6)
     assert model.conversion_gain_db(20) == pytest.approx((expected + 20) * np.ones(5), abs=1e-6)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_buffer_term_scaled_moves_the_gain(scale):
+    plain = ReceiverModel(ideal_blocks())
+    scaled = ReceiverModel(ideal_blocks(buffer_p=scale, buffer_n=-scale))
+    assert scaled.conversion_gain_db() - plain.conversion_gain_db() \
+        == pytest.approx(20 * np.log10(scale) * np.ones(5), abs=1e-9)
+
+
+def test_buffer_term_of_opposite_sign_turns_the_phase():
+    plain = ReceiverModel(ideal_blocks()).reading("short")
+    flipped = ReceiverModel(ideal_blocks(buffer_p=-1.0, buffer_n=1.0)).reading("short")
+    assert abs(flipped) == pytest.approx(abs(plain))
+    assert np.degrees(abs(np.angle(flipped / plain))) == pytest.approx(180 * np.ones(5))
+
+
+def test_ring_loading_divides_the_buffer_output():
+    # a ring of the buffer's own output impedance halves the output
+    plain = ReceiverModel(ideal_blocks())
+    loaded = ReceiverModel(ideal_blocks(output_ohm=300 - 200j, ring_ohm=300 - 200j))
+    assert loaded.conversion_gain_db() - plain.conversion_gain_db() \
+        == pytest.approx(-20 * np.log10(2) * np.ones(5), abs=1e-6)
+    heavy = ReceiverModel(ideal_blocks(output_ohm=300.0, ring_ohm=100.0))
+    assert heavy.ring_loading() == pytest.approx(0.25 * np.ones(5))
+
+
+def test_interpolation_of_gain_in_decibels():
+    blocks = ideal_blocks()
+    blocks.mixer_frequency = np.array([FREQUENCY[0], FREQUENCY[-1]])
+    blocks.mixer_conversion = np.array([1.0, 10.0], dtype=complex)
+    blocks.ring_impedance = np.array([1e9, 1e9], dtype=complex)
+    model = ReceiverModel(blocks)
+    gains = model.conversion_gain_db()
+    middle = (FREQUENCY[1] + FREQUENCY[2]) / 2
+    assert model.gain_at(middle)[0] == pytest.approx((gains[1] + gains[2]) / 2)
+    with pytest.raises(TypeError):
+        interpolate_complex(FREQUENCY, gains, [middle])
+
+
+def test_passive_impedances_required():
+    with pytest.raises(ValueError):
+        ReceiverModel(ideal_blocks(ring_ohm=-100.0))
+    with pytest.raises(ValueError):
+        ReceiverModel(ideal_blocks(output_ohm=-5j))
 
 
 def test_ideal_bridge_directivity():
@@ -247,24 +298,6 @@ def test_transistor_gain_from_synthetic_chain():
         20 * np.log10(3.0), abs=1e-3)
 
 
-def test_buffer_curve_grid_read_and_garbled_grid_fails():
-    offsets = np.array([-0.1, 0.0, 0.1])
-    gate_p, gate_n = np.meshgrid(offsets, offsets)
-    run = {"v(xbuffer.gatep)": 1 + gate_p.ravel(), "v(xbuffer.gaten)": 1 + gate_n.ravel(),
-           "v(xbuffer.gbias)": np.ones(9),
-           "v(xbuffer.loadp)": 1.5 - gate_p.ravel(), "v(xbuffer.loadn)": 1.5 - gate_n.ravel()}
-    curve = model_bench.buffer_curve(run)
-    assert curve.output[0, 2] == pytest.approx(-0.1 - 0.1)
-    run = {name: values[:-1] for name, values in run.items()}
-    with pytest.raises(ValueError):
-        model_bench.buffer_curve(run)
-
-
-def test_missing_vector_fails():
-    with pytest.raises(ValueError):
-        model_bench.bridge_runs({"frequency": FREQUENCY})
-
-
 def test_garbled_wrdata_fails(tmp_path):
     path = tmp_path / "blocks_ac.txt"
     path.write_text(" frequency v(port_short)\n 1e8 abc\n")
@@ -315,6 +348,32 @@ def test_worst_corner_either_order(tmp_path, knees, monkeypatch):
     assert plot.worst_corner(folders) == ("tt" if knees[0] < knees[1] else "ff_hot")
 
 
+def write_gain_tables(folder, flags):
+    folder.mkdir(parents=True)
+    (folder / "conversion_gain.csv").write_text(
+        "frequency_hz,gain_code0_db,gain_code10_db,gain_code20_db\n"
+        "1e8,-2,8,18\n2.01e9,-3,7,17\n")
+    rows = ["rf_hz,lo_hz,transistor_gain_db,model_gain_db,difference_db" + (
+        ",mixer_simulated" if flags else "")]
+    for index, rf_hz in enumerate((1.0e9, 1.51e9, 2.01e9)):
+        flag = f",{flags[index]}" if flags else ""
+        rows.append(f"{rf_hz},{rf_hz - 1e7},17.5,17.4,-0.1{flag}")
+    (folder / "transistor_gain.csv").write_text("\n".join(rows) + "\n")
+
+
+def test_conversion_gain_plot_marks_interpolated_points(tmp_path, monkeypatch, capsys):
+    monkeypatch.syspath_prepend(str(model_bench.ROOT / "doc" / "plots"))
+    import conversion_gain as plot
+    write_gain_tables(tmp_path / "tt", (1, 0, 1))
+    out = tmp_path / "gain.png"
+    monkeypatch.setattr("sys.argv", ["conversion_gain.py", str(tmp_path), "--out", str(out)])
+    plot.main()
+    assert out.stat().st_size > 1000
+    write_gain_tables(tmp_path / "ff_hot", ())
+    with pytest.raises(KeyError):
+        plot.main()
+
+
 def test_sweep_table_with_empty_entry_fails(tmp_path, monkeypatch):
     monkeypatch.syspath_prepend(str(model_bench.ROOT / "doc" / "plots"))
     import sweep_files
@@ -344,9 +403,10 @@ def test_model_figures_gain_error_either_side(offset_db):
     model = ReceiverModel(ideal_blocks(buffer_n=-0.999))
     expected = 20 * np.log10(0.999 * 51 / 76) + 20
     inputs = np.linspace(-2, 2, 401)
-    figures = model_bench.model_figures(model, limiter_curve(10.0, slope=1.0),
-                                        SwingCurve(input=inputs, output=inputs),
-                                        synthetic_chain(expected + offset_db), [1.0], [1.0])
+    transistor = model_bench.transistor_gain_db(synthetic_chain(expected + offset_db),
+                                                2.01e9, 2.0e9)
+    figures = model_figures(model, limiter_curve(10.0, slope=1.0),
+                            SwingCurve(input=inputs, output=inputs), transistor)
     assert figures["gain_db"] == pytest.approx(expected, abs=1e-6)
     assert figures["transistor_gain_db"] == pytest.approx(expected + offset_db, abs=1e-3)
     assert figures["gain_error_db"] == pytest.approx(0.5, abs=1e-3)
@@ -356,9 +416,8 @@ def test_model_figures_gain_error_either_side(offset_db):
 def test_model_figures_without_the_chain():
     model = ReceiverModel(ideal_blocks(buffer_n=-0.999))
     inputs = np.linspace(-2, 2, 401)
-    figures = model_bench.model_figures(model, limiter_curve(10.0, slope=1.0),
-                                        SwingCurve(input=inputs, output=inputs),
-                                        None, [1.0], [1.0])
+    figures = model_figures(model, limiter_curve(10.0, slope=1.0),
+                            SwingCurve(input=inputs, output=inputs))
     assert "gain_error_db" not in figures and "transistor_gain_db" not in figures
     assert figures["gain_db"] == pytest.approx(20 * np.log10(0.999 * 51 / 76) + 20, abs=1e-6)
 

@@ -32,12 +32,19 @@ def main():
         frequency = [value / 1e9 for value in model["frequency_hz"]]
         axes.plot(frequency, model["gain_code20_db"], color=colour, label=f"{corner} model")
         axes.plot(frequency, model["gain_code0_db"], color=colour, linestyle=":")
-        axes.plot([value / 1e9 for value in points["rf_hz"]], points["transistor_gain_db"],
-                  "o", color=colour, label=f"{corner} transistors")
+        simulated = [flag == 1 for flag in points["mixer_simulated"]]
+        for kind, face in ((True, colour), (False, "none")):
+            picked = [index for index, flag in enumerate(simulated) if flag == kind]
+            if picked:
+                axes.plot([points["rf_hz"][index] / 1e9 for index in picked],
+                          [points["transistor_gain_db"][index] for index in picked], "o",
+                          color=colour, markerfacecolor=face,
+                          label=f"{corner} transistors" if kind else None)
     axes.axhline(8, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Stimulus frequency (GHz)")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Conversion gain, top code (solid) and lowest code (dotted)", fontsize=9)
+    axes.set_title("Conversion gain, top code (solid) and lowest code (dotted)\n"
+                   "Transistor points hollow where the mixer term is interpolated", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

@@ -61,9 +61,12 @@ def pair_transfer(drives, outputs):
 
 
 def interpolate_complex(points, values, frequency):
-    """Values at frequency, linear between points and held beyond the ends."""
+    """Phasors at frequency, magnitude and unwrapped phase linear between
+    points and held beyond the ends. Real values go through np.interp."""
     points = np.atleast_1d(np.asarray(points, dtype=float))
-    values = np.atleast_1d(np.asarray(values, dtype=complex))
+    values = np.atleast_1d(values)
+    if not np.iscomplexobj(values):
+        raise TypeError("real values are interpolated with np.interp")
     if points.shape != values.shape or points.size == 0:
         raise ValueError("points and values must be equal, non-empty arrays")
     order = np.argsort(points)
@@ -95,11 +98,22 @@ class BridgeRuns:
 
 @dataclass
 class Blocks:
+    """Block terms, each from its own simulation.
+
+    buffer_p and buffer_n give the buffer's open-circuit differential output
+    per volt on inp and inn, and buffer_impedance its differential output
+    impedance, over the bridge frequencies. mixer_conversion is the IF at the
+    amplifier's pins over the RF across the running ring's inputs, and
+    ring_impedance that ring's differential input impedance, both at
+    mixer_frequency.
+    """
     bridge: BridgeRuns
     buffer_p: np.ndarray
     buffer_n: np.ndarray
+    buffer_impedance: np.ndarray
     mixer_frequency: np.ndarray
     mixer_conversion: np.ndarray
+    ring_impedance: np.ndarray
     if_gain: dict
     emf: float = 0.065
 
@@ -115,17 +129,26 @@ def check_blocks(blocks):
                 raise ValueError(f"bridge run '{name}' missing or of wrong length")
         if name not in bridge.gamma:
             raise ValueError(f"no reflection for '{name}'")
-    for term in (blocks.buffer_p, blocks.buffer_n):
+    for term in (blocks.buffer_p, blocks.buffer_n, blocks.buffer_impedance):
         if np.asarray(term).shape != (count,):
             raise ValueError("buffer terms must match the bridge frequencies")
+    points = np.asarray(blocks.mixer_frequency).shape
+    if len(points) != 1 or points[0] == 0 \
+            or np.asarray(blocks.mixer_conversion).shape != points \
+            or np.asarray(blocks.ring_impedance).shape != points:
+        raise ValueError("mixer terms must match their frequencies")
     missing = [code for code in CODES if code not in blocks.if_gain]
     if missing:
         raise ValueError(f"no IF gain for code {missing}")
     values = [bridge.port[name] for name in TERMINATIONS]
-    values += [blocks.buffer_p, blocks.buffer_n, blocks.mixer_conversion,
+    values += [blocks.buffer_p, blocks.buffer_n, blocks.buffer_impedance,
+               blocks.mixer_conversion, blocks.ring_impedance,
                np.array(list(blocks.if_gain.values()))]
     if not all(np.all(np.isfinite(value)) for value in values):
         raise ValueError("non-finite block term")
+    if np.any(np.real(blocks.buffer_impedance) <= 0) \
+            or np.any(np.real(blocks.ring_impedance) <= 0):
+        raise ValueError("buffer output or ring input impedance is not passive")
 
 
 # ----------------------------------------------------------------------------
@@ -133,7 +156,11 @@ def check_blocks(blocks):
 # ----------------------------------------------------------------------------
 
 class ReceiverModel:
-    """IF reading = IF gain x mixer conversion x (Hp v(port) + Hn v(ref))."""
+    """IF reading = IF gain x mixer conversion x ring loading x (Hp v(port) + Hn v(ref)).
+
+    The ring loading Zring / (Zring + Zout) divides the buffer's open-circuit
+    output between its own output impedance and the running ring.
+    """
 
     def __init__(self, blocks):
         check_blocks(blocks)
@@ -141,10 +168,18 @@ class ReceiverModel:
         self.bridge = blocks.bridge
         self.frequency = np.asarray(blocks.bridge.frequency, dtype=float)
 
+    def ring_impedance(self):
+        return interpolate_complex(self.blocks.mixer_frequency,
+                                   self.blocks.ring_impedance, self.frequency)
+
+    def ring_loading(self):
+        ring = self.ring_impedance()
+        return ring / (ring + self.blocks.buffer_impedance)
+
     # per volt of generator EMF, over the bridge frequencies
     def buffer_output(self, name):
-        return (self.blocks.buffer_p * self.bridge.port[name]
-                + self.blocks.buffer_n * self.bridge.ref[name])
+        return self.ring_loading() * (self.blocks.buffer_p * self.bridge.port[name]
+                                      + self.blocks.buffer_n * self.bridge.ref[name])
 
     def mixer(self):
         return interpolate_complex(self.blocks.mixer_frequency,
@@ -181,7 +216,12 @@ class ReceiverModel:
                 for name, value in terms.items()}
 
     def at(self, values, frequency):
+        """Phasors over the bridge frequencies, interpolated to frequency."""
         return interpolate_complex(self.frequency, values, np.atleast_1d(frequency))
+
+    def gain_at(self, frequency, code=TOP_CODE):
+        return np.interp(np.atleast_1d(frequency), self.frequency,
+                         self.conversion_gain_db(code))
 
 
 def reading_from_terms(terms, gamma):
