@@ -55,7 +55,7 @@ IF_SOURCE          = 240.0
 # Sweep outside CI. The mixer is simulated at the sweep points only, and the
 # chain also at the check points, where the model interpolates its mixer terms.
 SWEEP_POINTS       = ((0.11e9, 0.1e9), (0.5e9, 0.49e9), (1.0e9, 0.99e9), (2.01e9, 2.0e9))
-CHECK_POINTS       = ((1.51e9, 1.5e9),)
+CHECK_POINTS       = ((0.26e9, 0.25e9), (1.51e9, 1.5e9))
 SWEEP_EMF          = (0.116, 0.231, 0.410, 0.651, 0.919, 1.458, 2.311)
 COMPRESSION_STOP   = 130e-9
 

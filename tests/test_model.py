@@ -10,8 +10,8 @@ from savor.figures import model_figures
 from savor.large_signal import (BufferCurve, SwingCurve, buffer_compression,
                                 compression_curve, swing_compression)
 from savor.receiver import (TERMINATIONS, Blocks, BridgeRuns, ReceiverModel,
-                            bilinear_terms, gamma_of, interpolate_complex, pair_transfer,
-                            reading_from_terms)
+                            bilinear_terms, gamma_of, interpolate_complex,
+                            interpolate_period, pair_transfer, reading_from_terms)
 
 FREQUENCY = np.linspace(0.1e9, 2.01e9, 5)
 OHM = {"short": 1e-6, "open": 1e12, "match": 50.0}
@@ -99,6 +99,28 @@ def test_interpolation_of_gain_in_decibels():
     assert model.gain_at(middle)[0] == pytest.approx((gains[1] + gains[2]) / 2)
     with pytest.raises(TypeError):
         interpolate_complex(FREQUENCY, gains, [middle])
+
+
+def test_mixer_terms_interpolated_in_the_period():
+    # a term of the form a + b/f comes back exactly between its points
+    points = np.array([0.11e9, 0.5e9, 2.01e9])
+    phase = np.exp(0.3j)
+    values = (0.2 + 1e8 / points) * phase
+    between = np.array([0.26e9, 1.51e9])
+    found = interpolate_period(points, values, between)
+    assert found == pytest.approx((0.2 + 1e8 / between) * phase)
+    assert interpolate_period(points, values, [0.05e9, 3e9]) == pytest.approx(values[[0, -1]])
+    with pytest.raises(ValueError):
+        interpolate_period(points, values, [0.0])
+
+
+def test_model_interpolates_the_ring_in_the_period():
+    blocks = ideal_blocks(output_ohm=300.0)
+    blocks.mixer_frequency = np.array([FREQUENCY[0], FREQUENCY[-1]])
+    blocks.mixer_conversion = np.array([1.0, 1.0], dtype=complex)
+    blocks.ring_impedance = 300 + 3e10 / blocks.mixer_frequency + 0j
+    model = ReceiverModel(blocks)
+    assert model.ring_impedance() == pytest.approx(300 + 3e10 / FREQUENCY)
 
 
 def test_passive_impedances_required():

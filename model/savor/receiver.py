@@ -76,6 +76,15 @@ def interpolate_complex(points, values, frequency):
     return magnitude * np.exp(1j * phase)
 
 
+def interpolate_period(points, values, frequency):
+    """Phasors at frequency, linear in the period between points."""
+    points = np.atleast_1d(np.asarray(points, dtype=float))
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if np.any(points <= 0) or np.any(frequency <= 0):
+        raise ValueError("frequencies must be positive")
+    return interpolate_complex(1 / points, values, 1 / frequency)
+
+
 # ----------------------------------------------------------------------------
 # Block results
 # ----------------------------------------------------------------------------
@@ -168,9 +177,12 @@ class ReceiverModel:
         self.bridge = blocks.bridge
         self.frequency = np.asarray(blocks.bridge.frequency, dtype=float)
 
+    # The mixer terms follow the buffer's coupling capacitors at the image
+    # frequency, whose reactance goes as 1/f, so they are interpolated in the
+    # period. Linear in frequency they read up to 0.8 dB high near 0.25 GHz.
     def ring_impedance(self):
-        return interpolate_complex(self.blocks.mixer_frequency,
-                                   self.blocks.ring_impedance, self.frequency)
+        return interpolate_period(self.blocks.mixer_frequency,
+                                  self.blocks.ring_impedance, self.frequency)
 
     def ring_loading(self):
         ring = self.ring_impedance()
@@ -182,8 +194,8 @@ class ReceiverModel:
                                       + self.blocks.buffer_n * self.bridge.ref[name])
 
     def mixer(self):
-        return interpolate_complex(self.blocks.mixer_frequency,
-                                   self.blocks.mixer_conversion, self.frequency)
+        return interpolate_period(self.blocks.mixer_frequency,
+                                  self.blocks.mixer_conversion, self.frequency)
 
     def reading(self, name, code=TOP_CODE):
         return self.blocks.if_gain[code] * self.mixer() * self.buffer_output(name)
