@@ -45,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(port) v(xrx.lop) v(xrx.lon)
-tran 5p 150n 0 10p
+tran 5p 160n 0 10p
 linearize v(port) v(xrx.lop) v(xrx.lon)
 wrdata leakage_port.txt v(port) v(xrx.lop) v(xrx.lon)
 .endc

@@ -15,7 +15,8 @@ from savor import read_wrdata, tone_phasor  # noqa: E402
 from savor.alive import LO_SWING_MIN_V, lo_swing  # noqa: E402
 
 LO_HZ = 2.0e9
-WINDOW = (50e-9, 150e-9)
+# after the LO driver's input bias has settled (50 to 60 ns)
+WINDOW = (60e-9, 160e-9)
 
 
 def leakage_figures(run):

@@ -39,8 +39,9 @@ CHAIN_EMF          = 0.065
 BAND               = (0.1e9, 2.01e9)
 BRIDGE_SOURCE      = 16.8
 RING_DRIVE         = 0.02
-MIXER_STOP         = 140e-9
-MIXER_WINDOW       = (40e-9, 140e-9)
+# one IF period after the LO driver's input bias has settled (50 to 60 ns)
+MIXER_STOP         = 160e-9
+MIXER_WINDOW       = (60e-9, 160e-9)
 GATE_SPAN          = 0.7
 GATE_STEP          = 0.05
 SWING_SPAN         = 1.0
@@ -57,7 +58,7 @@ IF_SOURCE          = 240.0
 SWEEP_POINTS       = ((0.11e9, 0.1e9), (0.5e9, 0.49e9), (1.0e9, 0.99e9), (2.01e9, 2.0e9))
 CHECK_POINTS       = ((0.26e9, 0.25e9), (1.51e9, 1.5e9))
 SWEEP_EMF          = (0.116, 0.231, 0.410, 0.651, 0.919, 1.458, 2.311)
-COMPRESSION_STOP   = 130e-9
+COMPRESSION_STOP   = 160e-9
 
 CODE_PINS = {0: ("0", "0"), 10: ("{vdd}", "0"), 20: ("0", "{vdd}")}
 

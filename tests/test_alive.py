@@ -137,7 +137,7 @@ def gates(time, frequency, amplitude):
 
 
 def leakage_run(port_volt=1e-3, swing=1.1):
-    time = np.arange(0, 150e-9, 5e-12)
+    time = np.arange(0, 160e-9, 5e-12)
     lop, lon = gates(time, 2e9, swing)
     return {"time": time, "v(port)": port_volt * np.sin(2 * np.pi * 2e9 * time),
             "v(xrx.lop)": lop, "v(xrx.lon)": lon}
