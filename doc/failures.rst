@@ -404,6 +404,9 @@ buffer output at the mixer is 5.8 to 6.6 dB higher (extracted core, the
 three corners). The mixer term is now taken from a transient of the buffer,
 mixer, LO driver and IF amplifier with the LO running, referred to the
 parked-LO buffer output, and the model agrees with the chain within 0.011 dB.
+That term carried the buffer's own gain, so the model multiplied by the
+buffer's prediction twice over and a wrong buffer term left its gain
+unchanged. Note 54 takes each term from its own simulation.
 
 45. Sweep compression points too coarse
 ---------------------------------------
@@ -513,7 +516,9 @@ commit a95110e) P1dB moved as below, in dBm, short and open.
      - 5.689 / -1.680
 
 The worst figure, the open at ss_cold, fell by 0.13 dB and keeps 0.84 dB
-of margin.
+of margin. The leakage bench's window (50 to 150 ns) and the model's mixer
+transient (40 to 140 ns) had the same fault and now also fit from 60 to
+160 ns.
 
 53. Logic bench blind between edges
 -----------------------------------
@@ -523,3 +528,22 @@ requests also change, so a mutant that gated lo_en off while a pin change
 waited for the next rising edge gave failures = 0. The bench now counts
 every output change that is neither at a rising clock edge nor at the
 assertion of reset (718 on that mutant, tests/test_logic_mutants.py).
+
+54. Model mixer term without the buffer
+---------------------------------------
+
+The mixer's conversion now comes from a transient of the mixer and LO
+driver alone, driven through a network fitted to the buffer's differential
+output impedance (a series capacitor and R parallel C, within 0.7 % over
+0.1 to 2.01 GHz) and loaded by the IF amplifier's top-code input impedance
+at 10 MHz. The same run gives the running ring's input impedance, and the
+model divides the buffer's open-circuit output between the two. Scaling the
+buffer term by 2, 0.5 and 10 moves the model's gain by +6.02, -6.02 and
++20.00 dB (tests/test_model.py). Between the frequencies where the mixer is
+simulated its terms were first interpolated linearly in frequency, and the
+model read up to 0.83 dB high near 0.26 GHz at tt, because the ring terms
+follow the reactance of the buffer's coupling capacitors at the image
+frequency, which goes as 1/f. They are now interpolated linearly in the
+period, and the model lies within 0.035 dB of the transistors at 0.26 and
+1.51 GHz, where no mixer term is simulated (``make model-sweep`` at the
+three corners, extracted core, commit 940df78).
