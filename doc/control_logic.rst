@@ -95,7 +95,10 @@ output with a cycle-level reference model on each falling clock edge. It runs
 the directed cases below and then 100,000 cycles of random requests with
 occasional asynchronous resets, from a fixed seed, and prints ``failures``.
 It also fails when the random run never covers a reset, a rise of ready, a
-rise of lo_en during a wait or a change during a long wait.
+rise of lo_en during a wait or a change during a long wait. Every output is a
+flop, so any output change that is neither at a rising clock edge nor at the
+assertion of reset counts as a failure too, which the sampled comparison
+alone would miss when a glitch is gone by the falling edge.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +144,13 @@ The planted fault tests/faults/ready_not_restarted.patch ties the restart of
 the long wait to the fall of lo_en. In the faults check of the CI run of
 commit 0c1d839 (RTL in Icarus), the logic bench printed ``failures = 16198``
 with it applied, and ``failures = 0`` without it.
+
+A mutant outside the fault list, tests/mutants/lo_en_glitch.patch, gates
+lo_en off while a pin change waits for the next rising edge, so lo_en drops
+for half a cycle on every change. tests/test_logic_mutants.py runs the logic
+bench on a patched copy of rtl/. It printed 718 changes between edges and
+``failures = 718``, where the bench without the edge check printed
+``failures = 0`` on the same mutant (Icarus, commit a95110e).
 
 5. Implementation
 -----------------

@@ -364,20 +364,22 @@ All four end SIGNOFF PASS in the run of section 3.
      - -62.6 dB (ff_hot)
 
 The receiver model (model/savor/receiver.py) cascades the block terms below,
-each simulated at the corner by the model bench (bench/model_bench.py)
-through the sign-off netlists: the bridge's node transfers to port and ref
-for any port reflection, from AC runs with the port shorted, open and at
-50 ohm and the parked receiver as load; the buffer's differential gain and
-common-mode conversion into the parked mixer; the IF amplifier's gain for
-each code at 10 MHz from its own pins; and the mixer's conversion. The mixer
-term is taken from a 140 ns transient of the buffer, mixer, LO driver and IF
-amplifier at top code with the LO running, referred to the buffer output that
-the parked-LO AC predicts. It therefore carries the running mixer's loading of
-the buffer, about 6 dB that no parked-LO term shows, and the model's
-agreement with the chain at 2 GHz checks the bridge's terms and the way the
-terms combine rather than an independent mixer model. The table gives the
-terms at 2 GHz from the run of section 3 (model, from block simulations of the
-extracted core).
+each taken from its own simulation at the corner by the model bench
+(bench/model_bench.py) through the sign-off netlists, and extracted from the
+waveforms by model/savor/terms.py. The bridge's node transfers to port and
+ref for any port reflection come from AC runs with the port shorted, open and
+at 50 ohm. The buffer's open-circuit transfer and differential output
+impedance come from its AC. The mixer's conversion, from the RF across the
+ring's inputs to the IF at the amplifier's pins, and the running ring's input
+impedance come from a 160 ns transient of the mixer and LO driver alone,
+driven through a network fitted to the buffer's output impedance and loaded
+by the IF amplifier's top-code input impedance at 10 MHz. The IF amplifier's
+gain for each code at 10 MHz comes from its own AC. The model divides the
+buffer's open-circuit output between its output impedance and the ring's, so
+a buffer term 6 dB high moves the model's gain by 6 dB, and it interpolates
+the mixer terms linearly in the period between the frequencies where they
+are simulated. The table gives the terms at 2 GHz (model, from block
+simulations of the extracted core, @MODELRUN@).
 
 .. list-table::
    :header-rows: 1
@@ -387,33 +389,45 @@ extracted core).
      - ss_cold
      - ff_hot
    * - Bridge, incident wave to port minus ref, short (dB)
-     - -3.50
-     - -2.63
-     - -4.59
-   * - Buffer differential gain into the parked mixer (dB)
-     - -5.24
-     - -3.48
-     - -5.18
-   * - Buffer common mode to differential (dB)
-     - -67.2
-     - -67.2
-     - -66.1
-   * - Mixer, referred to the parked buffer output (dB)
-     - 6.09
-     - 4.91
-     - 5.37
+     - -3.56
+     - -2.69
+     - -4.65
+   * - Buffer, open-circuit differential gain (dB)
+     - 5.49
+     - 5.70
+     - 5.01
+   * - Buffer differential output impedance (ohm)
+     - 280 - j216
+     - 289 - j241
+     - 261 - j189
+   * - Running ring's differential input impedance (ohm)
+     - 521 - j158
+     - 709 - j294
+     - 474 - j119
+   * - Loading of the buffer by the ring (dB)
+     - -4.21
+     - -3.38
+     - -4.24
+   * - Buffer common mode to differential, open circuit (dB)
+     - -71.3
+     - -70.9
+     - -71.0
+   * - Mixer, ring input to IF amplifier pins (dB)
+     - -0.47
+     - -0.92
+     - -0.59
    * - IF amplifier, codes 0, 10, 20 (dB)
      - 0.03, 9.92, 19.29
      - 0.11, 10.00, 19.30
      - -0.09, 9.76, 18.94
    * - Conversion gain, codes 0, 10, 20 (dB)
-     - -2.63, 7.26, 16.63
-     - -1.10, 8.80, 18.09
-     - -4.49, 5.36, 14.53
+     - -2.72, 7.17, 16.54
+     - -1.18, 8.72, 18.01
+     - -4.56, 5.29, 14.47
    * - Raw directivity, worst over 0.1 to 2 GHz (dB)
-     - 39.16
-     - 24.12
-     - 25.14
+     - 43.06
+     - 24.67
+     - 24.50
 
 ``make model-sweep`` runs the model across the band and its full compression
 curve at each corner, beside transistor points that the same run simulates

@@ -343,8 +343,22 @@ source and its run.
        and the model multiplied by that prediction again, so a buffer term
        6 dB low, 20 dB high or of opposite sign gave the same model gain.
      - a locked row that checked less than it said
-     - @MODELFIX@
-     - @MODELCOVER@
+     - Each term comes from its own simulation. The mixer's conversion and
+       the running ring's input impedance come from a transient of the
+       mixer and LO driver alone, driven through a network fitted to the
+       buffer's output impedance and loaded by the IF amplifier's input
+       impedance. The model divides the buffer's open-circuit output
+       between the two impedances. The term extraction moved into
+       model/savor/terms.py as pure functions, and real dB values are
+       interpolated with np.interp.
+     - tests/test_model.py: a buffer term scaled by 2, 0.5 and 10 moves the
+       model's gain by +6.02, -6.02 and +20.00 dB, and a sign flip turns its
+       phase by 180 deg. tests/test_terms.py runs each extraction on
+       synthetic waveforms. Row model_agreement @MODELAGREE@. The planted
+       gain fault still fails model_conversion_gain (7.20 and 5.30 dB at tt
+       and ff_hot, commit 940df78). ``make model-sweep`` compares the model
+       with the transistors at 0.26 and 1.51 GHz, where no mixer term is
+       simulated: @SWEEP@.
    * - 25
      - The logic bench compared at the falling clock edge, when its
        requests also change, so lo_en dropped for half a cycle on every pin

@@ -544,6 +544,6 @@ simulated its terms were first interpolated linearly in frequency, and the
 model read up to 0.83 dB high near 0.26 GHz at tt, because the ring terms
 follow the reactance of the buffer's coupling capacitors at the image
 frequency, which goes as 1/f. They are now interpolated linearly in the
-period, and the model lies within 0.035 dB of the transistors at 0.26 and
+period, and the model lies within 0.052 dB of the transistors at 0.26 and
 1.51 GHz, where no mixer term is simulated (``make model-sweep`` at the
 three corners, extracted core, commit 940df78).
