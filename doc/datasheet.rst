@@ -431,12 +431,56 @@ simulations of the extracted core, @MODELRUN@).
 
 ``make model-sweep`` runs the model across the band and its full compression
 curve at each corner, beside transistor points that the same run simulates
-(signoff/outside/savor_model_sweep.toml, outside CI, run at commit 7c74fbf
-with the model unchanged since). The model's conversion gain at the top code
-lies within 0.044 dB of the transistors at 0.11, 0.5, 1.0 and 2.01 GHz at
-every corner. Its mixer term is measured at those four frequencies and
-interpolated between them. The model's compression is optimistic, as the
-table shows (lowest code, P1dB in dBm, short and open).
+(signoff/outside/savor_model_sweep.toml, outside CI, run at commit 1a5f0e4).
+The mixer terms are simulated at 0.11, 0.5, 1.0 and 2.01 GHz only, and the
+transistors are also run at 0.26 and 1.51 GHz, where the model interpolates
+them. The table gives the model's conversion gain at the top code less the
+transistors', in dB (model, and extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stimulus
+     - Mixer term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.11 GHz
+     - simulated
+     - +0.077
+     - +0.030
+     - +0.108
+   * - 0.26 GHz
+     - interpolated
+     - +0.039
+     - +0.067
+     - -0.043
+   * - 0.5 GHz
+     - simulated
+     - +0.022
+     - +0.030
+     - +0.008
+   * - 1.0 GHz
+     - simulated
+     - -0.004
+     - +0.019
+     - +0.014
+   * - 1.51 GHz
+     - interpolated
+     - -0.008
+     - +0.036
+     - +0.001
+   * - 2.01 GHz
+     - simulated
+     - -0.013
+     - -0.009
+     - +0.031
+
+At 0.11 GHz the mixer deck's IF load is exact only at 10 MHz, while the
+amplifier's input impedance at the harmonics of a 0.1 GHz LO also matters,
+which is the likely cause of the larger difference there. It was not
+checked. The model's compression is optimistic, as the table shows (lowest
+code, P1dB in dBm, short and open, same run).
 
 .. list-table::
    :header-rows: 1
@@ -446,13 +490,13 @@ table shows (lowest code, P1dB in dBm, short and open).
      - ss_cold
      - ff_hot
    * - Transistors (extracted core, seven levels)
-     - 2.76 / -3.29
-     - -0.01 / -5.03
-     - 5.10 / -1.79
+     - 2.92 / -3.26
+     - 0.05 / -5.17
+     - 5.77 / -1.70
    * - Model
-     - 3.76 / -1.38
-     - 1.73 / -2.72
-     - 6.20 / -0.35
+     - 3.83 / -1.38
+     - 1.80 / -2.72
+     - 6.26 / -0.35
 
 .. image:: conversion_gain.png
 
@@ -763,7 +807,7 @@ specification excludes, the stretch is out of reach at the resistor corners.
 
 Misses that no row judges stand in signoff/pending, which CI prints:
 
-- The model's compression curve is optimistic. Its P1dB lies 1.0 to 2.3 dB
+- The model's compression curve is optimistic. Its P1dB lies 0.5 to 2.5 dB
   above the transistors' at every corner (section 4), because it takes the
   buffer's compression from a DC transfer curve, while the buffer compresses
   harder at 2 GHz. Adding the mixer's compression and the buffer's dynamic

@@ -358,7 +358,8 @@ source and its run.
        gain fault still fails model_conversion_gain (7.20 and 5.30 dB at tt
        and ff_hot, commit 940df78). ``make model-sweep`` compares the model
        with the transistors at 0.26 and 1.51 GHz, where no mixer term is
-       simulated: @SWEEP@.
+       simulated: within 0.067 dB at every corner (outside CI, commit
+       1a5f0e4, extracted core).
    * - 25
      - The logic bench compared at the falling clock edge, when its
        requests also change, so lo_en dropped for half a cycle on every pin
