@@ -261,8 +261,11 @@ source and its run.
      - rows that passed a dead circuit
      - Both benches also save lop, lon and (supply) vcm. Leakage withholds
        lo_dbm when the weaker gate's LO fundamental is below 0.9 V. Supply
-       withholds gain_db unless the IF common mode lies within 30 mV of vcm
-       and the LO swings 0.9 V or more at both gates.
+       withholds gain_db unless the IF common mode lies within 0.25 V of
+       vcm and the LO swings 0.9 V or more at both gates. The supply bench
+       runs on mismatch seeds, where the CMFB's own offset reaches 0.18 V
+       (failure note 55, signoff/pending), so its window is wider than the
+       start-up check's.
      - Rows lo_leakage and supply_rejection. tests/test_alive.py: known
        power and gain, a parked driver, flat-zero waveforms and an IF stuck
        at either rail must fail. @ALIVE@

@@ -547,3 +547,20 @@ frequency, which goes as 1/f. They are now interpolated linearly in the
 period, and the model lies within 0.052 dB of the transistors at 0.26 and
 1.51 GHz, where no mixer term is simulated (``make model-sweep`` at the
 three corners, extracted core, commit 940df78).
+
+55. IF common mode off vcm on mismatch seeds
+--------------------------------------------
+
+The supply bench's new check withheld its figure on 5 of its 15 runs when
+its window on the IF common mode was 30 mV, the start-up check's: on seed 5
+the common mode sat -0.127, -0.119 and -0.184 V from vcm at tt, ss_cold and
+ff_hot (schematic IF amplifier, .ci/run at commit 0b05540). The latch deck's
+operating point on five seeds at tt shows the same spread (sigma 55 mV), with
+the CMFB's diode nodes moving 21 to 23 mV. The CMFB error amplifier is a
+degenerated pair into diodes, with a gain below 1, so their mismatch reaches
+the output about doubled. Splitting the first-stage loads (m=5, one mismatch
+draw) into five instances left the spread unchanged. The same seed gives the
+worst supply rejection at every corner. The supply check's window is now
+0.25 V, which an amplifier stuck at a rail still misses by 0.24 V or more,
+and the offset stands in signoff/pending until the amplifier is redesigned.
+

@@ -201,11 +201,17 @@ def test_supply_known_gain_and_alive():
 @pytest.mark.parametrize("case, missed", [({"if_cm": VDD}, ["if_cm_offset_v"]),
                                           ({"if_cm": 0.0}, ["if_cm_offset_v"]),
                                           ({"swing": 0.0}, ["lo_swing_v"]),
-                                          ({"if_cm": 0.6, "vcm": 0.54}, ["if_cm_offset_v"]),
-                                          ({"if_cm": 0.54, "vcm": 0.6}, ["if_cm_offset_v"])])
+                                          ({"if_cm": 0.85, "vcm": 0.54}, ["if_cm_offset_v"]),
+                                          ({"if_cm": 0.54, "vcm": 0.85}, ["if_cm_offset_v"])])
 def test_supply_stuck_if_or_stopped_lo_missed(case, missed):
     from supply_post import supply_figures
     assert supply_figures(supply_run(**case))[2] == missed
+
+
+@pytest.mark.parametrize("if_cm", [0.54 - 0.18, 0.54 + 0.18])
+def test_supply_mismatch_offset_is_alive(if_cm):
+    from supply_post import supply_figures
+    assert supply_figures(supply_run(if_cm=if_cm))[2] == []
 
 
 def test_supply_flat_zero_fails(tmp_path, monkeypatch, capsys):

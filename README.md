@@ -23,7 +23,7 @@ known on an untrimmed chip.
              rfin (stimulus, 50 ohm)
                |
          +-----+------+
-         |  coupler   |  Ra = Rb = 25 ohm, Rref = 51 ohm
+         |  coupler   |  Ra = Rb = 24.8 ohm, Rref = 50.6 ohm
          | port   ref |
          +--+------+--+
  electrode  |      |   replica switch (held off)
