@@ -141,9 +141,12 @@ junction areas and estimated wire loads, so signoff labels a receiver row
 that contains them "on the schematic". This mix is called the extracted core
 below. Model figures come from the numpy model of section 4, whose block
 terms are simulated on the same netlists. Every figure of this section comes
-from one run of .ci/run of commit ab3d7ba in a clean clone on 8 cores
-(1282 s of wall time, 140 CPU minutes), and the mismatch rows run on fixed
-seeds.
+from one run of .ci/run of commit d1975f6 in a clean clone on 8 cores
+(1259 s of wall time, 142 CPU minutes), and the mismatch rows run on fixed
+seeds. The start-up, leakage and supply benches withhold their figure when
+the circuit is not alive: a final bias or common-mode level outside its
+window, an LO below 0.9 V at the mixer gates, or an IF common mode more than
+0.25 V from vcm.
 
 The table gives every row of the specification with its limit, the value at
 tt, and the worst value over tt, ss_cold and ff_hot with its corner.
@@ -159,57 +162,57 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      - Source
    * - Directivity, 0.1 to 2 GHz, matched load against a short
      - >= 20 dB
-     - 39.15 dB
-     - 24.11 dB (ss_cold)
+     - 43.25 dB
+     - 24.47 dB (ff_hot)
      - extracted core
    * - Directivity, 20 mismatch seeds at tt
      - >= 20 dB
      -
-     - 36.31 dB (seed 20)
+     - 39.64 dB (seed 4)
      - extracted core
    * - Directivity, stretch
      - >= 25 dB
-     - 39.15 dB
-     - 24.11 dB (ss_cold), missed
+     - 43.25 dB
+     - 24.47 dB (ff_hot), missed
      - extracted core
    * - Corrected reflection error of the electrode, tt
      - <= 0.02
-     - 0.00032
+     - 0.00033
      -
      - extracted core
    * - Corrected reflection error of the electrode
      - <= 0.02
-     - 0.00032
-     - 0.00040 (ss_cold)
+     - 0.00033
+     - 0.00041 (ss_cold)
      - extracted core
    * - Conversion gain at 2 GHz, short, top code
      - >= 8 dB
-     - 16.64 dB
-     - 14.52 dB (ff_hot)
+     - 16.55 dB
+     - 14.44 dB (ff_hot)
      - extracted core
    * - Input 1 dB compression, lowest code (short, open)
      - >= -6 dBm
-     - -3.29 dBm (open)
-     - -5.03 dBm (ss_cold, open)
+     - -3.26 dBm (open)
+     - -5.17 dBm (ss_cold, open)
      - extracted core
    * - Supply to IF gain, 1 to 20 MHz, top code, 5 seeds a corner
      - <= -20 dB
-     - -25.87 dB (seed 5)
-     - -23.79 dB (ss_cold, seed 5)
+     - -25.88 dB (seed 5)
+     - -23.85 dB (ss_cold, seed 5)
      - extracted core
    * - LO leakage at the port, 2 GHz LO, stimulus off
      - <= -45 dBm
-     - -108.91 dBm
-     - -108.91 dBm (tt)
+     - -108.74 dBm
+     - -108.74 dBm (tt)
      - extracted core
    * - LO leakage, stretch
      - <= -55 dBm
-     - -108.91 dBm
-     - -108.91 dBm (tt)
+     - -108.74 dBm
+     - -108.74 dBm (tt)
      - extracted core
    * - Return loss into the termination switch when on, to 2 GHz
      - >= 15 dB
-     - 44.46 dB
+     - 44.35 dB
      - 29.68 dB (ff_hot)
      - extracted switch
    * - Supply power, 2 GHz LO
@@ -234,8 +237,8 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      - extracted core
    * - Model conversion gain against the transistors, 2 GHz
      - <= 1 dB
-     - 0.007 dB
-     - 0.011 dB (ff_hot)
+     - 0.013 dB
+     - 0.031 dB (ff_hot)
      - model and extracted core
    * - Control logic bench failures
      - 0
@@ -263,9 +266,14 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      -
      - routed logic
 
-The leakage rows read this low because no coupling between blocks is in any
-netlist (section 9). The model's agreement is tight by construction of its
-mixer term (section 4).
+Directivity at ss_cold and ff_hot reads 24.68 and 24.47 dB, 0.21 dB apart,
+with the bridge centred. Extraction gives capacitance only. With the
+coupler's estimated wiring in series (section 8), the same bench reads
+39.87, 24.24 and 25.01 dB at tt, ss_cold and ff_hot, which is the estimate
+for silicon. The leakage rows read this low because no coupling between
+blocks, and no shared return, is in any netlist (section 9). The worst seed
+of supply rejection is also the one whose IF common mode sits furthest from
+vcm (section 9).
 
 The project adds the rows below, in signoff/savor.toml (model) and
 signoff/savor_cases.toml (the others), from the same run. ss_hot_low is ss
@@ -283,23 +291,23 @@ locked corner runs.
      - Source
    * - Model conversion gain at 2 GHz, top code
      - >= 8 dB
-     - 16.63 dB
-     - 14.53 dB (ff_hot)
+     - 16.54 dB
+     - 14.47 dB (ff_hot)
      - model
    * - Corrected error, 0.11 GHz stimulus, 0.1 GHz LO
      - <= 0.02
-     - 0.00194
-     - 0.00240 (ss_cold)
+     - 0.00181
+     - 0.00181 (tt)
      - extracted core
    * - Corrected error, ss_hot_low
      - <= 0.02
      -
-     - 0.00038
+     - 0.00039
      - extracted core
    * - Conversion gain, ss_hot_low
      - >= 8 dB
      -
-     - 15.05 dB
+     - 14.97 dB
      - extracted core
    * - Start-up settling, ss_hot_low
      - <= 10 us
@@ -308,7 +316,7 @@ locked corner runs.
      - extracted core
    * - IF reading settled before each rise of ready, savor_ctrl driving
      - <= 1 %
-     - 0.16 %
+     - 0.24 %
      -
      - extracted core
    * - Rises of ready in that run
@@ -319,8 +327,9 @@ locked corner runs.
 
 The receiver also ran outside CI at six crossed corners of supply,
 temperature and passives (``make crossed``, doc/crossed_corners.rst). Every
-row that ran there was met, and directivity was the thinnest at 20.89 dB,
-with high resistors at 85 C on the extracted core.
+row that ran there was met. With the bridge centred, directivity was
+thinnest at 20.86 dB, with low resistors at -40 C on the extracted core, and
+at 20.98 dB with high resistors at 85 C once the estimated wiring is added.
 
 .. image:: directivity.png
 
@@ -345,12 +354,12 @@ All four end SIGNOFF PASS in the run of section 3.
    * - savor_term_switch
      - Off capacitance at the port, 2.01 GHz
      - <= 60 fF
-     - 41.1 fF
-     - 43.6 fF (ss_cold)
+     - 42.3 fF
+     - 44.8 fF (ss_cold)
    * - savor_coupler
      - Coupling at 2 GHz, port shorted
      - >= -3.5 dB
-     - -3.499 dB
+     - -3.498 dB
      - tt only
    * - savor_mixer
      - Conversion, output coupling and mixer
@@ -360,8 +369,8 @@ All four end SIGNOFF PASS in the run of section 3.
    * - savor_buffer
      - Common mode to differential, 2 GHz
      - <= -50 dB
-     - -63.0 dB
-     - -62.6 dB (ff_hot)
+     - -70.1 dB
+     - -69.1 dB (ss_cold)
 
 The receiver model (model/savor/receiver.py) cascades the block terms below,
 each taken from its own simulation at the corner by the model bench
@@ -379,7 +388,7 @@ buffer's open-circuit output between its output impedance and the ring's, so
 a buffer term 6 dB high moves the model's gain by 6 dB, and it interpolates
 the mixer terms linearly in the period between the frequencies where they
 are simulated. The table gives the terms at 2 GHz (model, from block
-simulations of the extracted core, @MODELRUN@).
+simulations of the extracted core, the run of section 3).
 
 .. list-table::
    :header-rows: 1
@@ -585,16 +594,22 @@ term_switch_off --corner tt``) and is fixed in model/savor/standards.py,
 because an untrimmed chip offers nothing else. With the step 10 fF either
 side the corrected error of the tt chain moves from 0.00033 to 0.00078 and
 0.00095 (``make load-step``, extracted core, commit 370b02e).
-The correction rejects standards read over different frequency grids, and
-any non-finite reading, with the standard's name. The correction
-(model/savor/correction.py) solves directivity, source match and reflection
-tracking at each frequency from the three readings and their known
-reflections, corrects the electrode's reading, and writes the result as a
-Touchstone one-port file (``# Hz S RI R 50``).
+The correction (model/savor/correction.py) solves directivity, source match
+and reflection tracking at each frequency from the three readings and their
+known reflections, corrects the electrode's reading, and writes the result
+as a Touchstone one-port file (``# Hz S RI R 50``). It rejects standards
+read over different frequency grids, and any non-finite reading, with the
+standard's name.
 
 The chain bench applies exactly this correction to the transistors at
 2.01 GHz, and the chain_low bench at 0.11 GHz (rows function, function_typ
-and function_low_band in section 3).
+and function_low_band in section 3). Across the band, bench/correct_band.py
+corrects the model's raw readings of the electrode with the true load
+standard taken from the simulated switch admittance. On the model sweep of
+section 4 the worst corrected error is 1.56e-4, 2.12e-4 and 2.10e-4 at tt,
+ss_cold and ff_hot, at 2 GHz (``make plots``, model).
+
+.. image:: corrected_electrode.png
 
 7. Noise estimate
 -----------------
@@ -754,7 +769,8 @@ commit 9553079). The worst path uses 67 % of its limit.
 -----------------------
 
 Every binding row of the specification is met at every corner. The stretch
-directivity of 25 dB is missed (@STRETCH@), and as a stretch row it gates
+directivity of 25 dB is missed (24.68 dB at ss_cold and 24.47 dB at ff_hot),
+and as a stretch row it gates
 nothing. It stays missed for the reason below.
 
 The matched-load reading of the bridge depends on the absolute value of

@@ -253,7 +253,9 @@ source and its run.
        corner (printed by the latch bench).
      - Row startup. tests/test_alive.py feeds the post flat-zero,
        rail-stuck, dead-bias and off-ratio waveforms, which must fail, and an
-       exponential with a known settling time. @STARTUP@
+       exponential with a known settling time. The CI run of commit d1975f6
+       printed settle_us of 0.18, 0.46 and 0.11 us at tt, ss_cold and ff_hot,
+       with every final value inside its window (extracted core).
    * - 19
      - The leakage bench saved only v(port) and the supply bench only the IF
        and vdd, so an LO driver that stops toggling read as low leakage and
@@ -268,7 +270,10 @@ source and its run.
        start-up check's.
      - Rows lo_leakage and supply_rejection. tests/test_alive.py: known
        power and gain, a parked driver, flat-zero waveforms and an IF stuck
-       at either rail must fail. @ALIVE@
+       at either rail must fail. In the CI run of commit d1975f6 the weaker
+       gate swung 1.11, 1.00 and 1.22 V on the leakage bench, and the supply
+       bench's common-mode offset stayed within -0.184 to +0.014 V over its 15
+       runs (extracted core).
    * - 20
      - LO leakage reads about -109 dBm because no coupling path exists in any
        netlist: no top level, ideal grounds, a symmetric ring. By hand 1 fF
@@ -290,9 +295,12 @@ source and its run.
        24.8 ohm an arm), which keeps Rref over Rb, and with it the
        coupler's coupling row at tt (-3.498 dB against -3.5 dB), where it
        was. The arms stay at 16 units (findings 27 and 28), so the stretch
-       row stays missed, as section 13 of the plan shows for an untrimmed
-       bridge.
-     - Rows directivity and directivity_mismatch. @DIRECTIVITY@ Crossed
+       row stays missed, as section 9 of the datasheet shows for an
+       untrimmed bridge.
+     - Rows directivity and directivity_mismatch. In the CI run of commit
+       d1975f6: 43.25, 24.68 and 24.47 dB at tt, ss_cold and ff_hot, 0.21 dB
+       apart at the two outer corners, and 39.64 dB at worst over 20 seeds at
+       tt (extracted core). Crossed
        corners on the centred bridge: 20.86 to 24.68 dB extracted
        (doc/crossed_corners.rst, section 4).
    * - 22
@@ -357,12 +365,13 @@ source and its run.
      - tests/test_model.py: a buffer term scaled by 2, 0.5 and 10 moves the
        model's gain by +6.02, -6.02 and +20.00 dB, and a sign flip turns its
        phase by 180 deg. tests/test_terms.py runs each extraction on
-       synthetic waveforms. Row model_agreement @MODELAGREE@. The planted
-       gain fault still fails model_conversion_gain (7.20 and 5.30 dB at tt
-       and ff_hot, commit 940df78). ``make model-sweep`` compares the model
-       with the transistors at 0.26 and 1.51 GHz, where no mixer term is
-       simulated: within 0.067 dB at every corner (outside CI, commit
-       1a5f0e4, extracted core).
+       synthetic waveforms. Row model_agreement in the CI run of commit
+       d1975f6: 0.013, 0.009 and 0.031 dB at tt, ss_cold and ff_hot. The
+       planted gain fault still fails model_conversion_gain in that run
+       (5.22 dB at ff_hot, two corners below 8 dB). ``make model-sweep``
+       compares the model with the transistors at 0.26 and 1.51 GHz, where
+       no mixer term is simulated: within 0.067 dB at every corner (outside
+       CI, commit 1a5f0e4, extracted core).
    * - 25
      - The logic bench compared at the falling clock edge, when its
        requests also change, so lo_en dropped for half a cycle on every pin
@@ -410,7 +419,9 @@ changed as below.
        by about 0.4 to 0.7 dB.
      - thins the worst margin of a locked row
      - The arms stay at 16 units (24.8 ohm as drawn).
-     - Row compression. @COMPRESSION@
+     - Row compression. The CI run of commit d1975f6: -5.17 dBm at ss_cold with
+       an open, the worst, with the fit window moved after the LO bias settles
+       (failure note 52).
    * - 28
      - Per incident wave, as the specification states gain, the bridge's
        output falls from 0.671 a to 0.401 a with 12.5 ohm arms (-4.5 dB),
@@ -419,7 +430,9 @@ changed as below.
      - degrades two margins
      - The arms stay at 16 units. Shortening every unit by 50 nm costs about
        0.06 dB of signal.
-     - Row conversion_gain. @GAIN@
+     - Row conversion_gain. The CI run of commit d1975f6: 14.44 dB at ff_hot,
+       the worst, against 14.52 dB before the units were shortened and the
+       buffer redrawn.
    * - 29
      - The stretch window with 12.5 ohm arms (Rref 50.43 to 51.02 ohm) is
        narrower than the Rref arm's wiring (about 0.6 ohm), which
@@ -479,8 +492,12 @@ chain transient. With the startup bench's LO runs at a 0.25 ns step limit
 (failure note 48), .ci/run of commit ab3d7ba took 1282 s of wall time and
 140 CPU minutes. In that run the longest single runs were startup and
 compression (360 to 400 s of wall time each, all cores busy), the chain took
-about 245 s and each supply seed about 155 s. The table below is from the
-first circuit's schematic and was not taken again.
+about 245 s and each supply seed about 155 s. With the compression,
+leakage and model windows moved after the LO bias settles, the model's
+mixer term taken without the buffer, and a second entry for the Miller
+fault, .ci/run of commit d1975f6 took 1259 s of wall time and 142 CPU
+minutes. The table below is from the first circuit's schematic and was not
+taken again.
 
 .. list-table::
    :header-rows: 1

@@ -38,7 +38,44 @@ known on an untrimmed chip.
                                +-----------+
 ```
 
-## 1. Pins
+## 1. Results
+
+The table gives each row of the specification with its limit, the worst
+figure over the corners tt, ss_cold and ff_hot, and where it comes from.
+Every figure is from one .ci/run of commit d1975f6 in a clean clone. The
+coupler, buffer, mixer and termination switch are simulated extracted (the
+extracted core below), while the LO driver, IF amplifier and bias block are
+still schematic. doc/datasheet.rst gives the typical figures as well.
+
+| Row | Limit | Worst (corner) | Source |
+|---|---|---|---|
+| Directivity, 0.1 to 2 GHz | at least 20 dB | 24.47 dB (ff_hot) | extracted core |
+| Directivity, 20 mismatch seeds at tt | at least 20 dB | 39.64 dB (seed 4) | extracted core |
+| Directivity, stretch | at least 25 dB | 24.47 dB (ff_hot), missed | extracted core |
+| Corrected reflection error, tt | at most 0.02 | 0.00033 (tt) | extracted core |
+| Corrected reflection error | at most 0.02 | 0.00041 (ss_cold) | extracted core |
+| Conversion gain at 2 GHz, top code | at least 8 dB | 14.44 dB (ff_hot) | extracted core |
+| Input 1 dB compression, lowest code | at least -6 dBm | -5.17 dBm (ss_cold, open) | extracted core |
+| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -23.85 dB (ss_cold, seed 5) | extracted core |
+| LO leakage at the test port | at most -45 dBm | -108.74 dBm (tt) | extracted core, no coupling between blocks |
+| LO leakage, stretch | at most -55 dBm | -108.74 dBm (tt) | extracted core, no coupling between blocks |
+| Termination return loss, on, to 2 GHz | at least 15 dB | 29.68 dB (ff_hot) | extracted switch |
+| Supply power, 2 GHz LO, tt | at most 25 mW | 16.64 mW (tt) | extracted core |
+| Model conversion gain against the transistors | at most 1 dB | 0.031 dB (ff_hot) | model and extracted core |
+| IF amplifier phase margin, differential, every code | at least 45 deg | 59.50 deg (ff_hot) | schematic |
+| IF amplifier phase margin, common mode, every code | at least 45 deg | 51.46 deg (ff_hot) | schematic |
+| Start-up settling | at most 10 us | 0.46 us (ss_cold) | extracted core |
+| Control logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
+| Flow violations, slack at slow and fast corners | 0, at least 0 ns | 0, 0.641 ns, 0.160 ns | routed logic |
+
+Directivity at ss_cold and ff_hot reads 24.68 and 24.47 dB with the bridge
+centred. With the coupler's estimated wiring added, which capacitance-only
+extraction leaves out, it reads 24.24 and 25.01 dB. LO leakage reads low
+because no netlist yet holds coupling between blocks or a shared return
+(signoff/pending). The stretch directivity is out of reach without
+trimming (datasheet, section 9).
+
+## 2. Pins
 
 The top cell savor_rx (netlist/savor_rx.spice) has the following pins.
 
@@ -53,7 +90,7 @@ The top cell savor_rx (netlist/savor_rx.spice) has the following pins.
 | term_en | input | Termination switch on (load standard) |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
-## 2. Datasheet
+## 3. Datasheet
 
 The receiver's datasheet is doc/datasheet.rst. It gives the operating
 conditions, every row of the specification with its limit, typical and worst
@@ -64,7 +101,7 @@ its own datasheet in doc/control_logic.rst, the plan's review and its
 coverage are in doc/design_review.rst, and the design failures met on the way
 are in doc/failures.rst.
 
-## 3. Use
+## 4. Use
 
 `make` runs the chain bench at tt and prints its figures. `make test` runs
 what CI runs: the pytest cases, the layouts and their extraction, the Icarus
@@ -100,7 +137,7 @@ The project needs:
   files in the tests) and matplotlib (plots and pictures), all in
   requirements.txt.
 
-## 4. Repository
+## 5. Repository
 
 The repository is laid out as follows.
 
