@@ -133,9 +133,9 @@ The project needs:
 - ngspice (with d_cosim), Magic, netgen, KLayout, Icarus Verilog, Yosys and
   OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the SKY130 PDK
   under $PDK_ROOT (sky130A and sky130_fd_sc_hd).
-- Python 3 with numpy, pytest, gdstk, scikit-rf (read back the Touchstone
-  files in the tests) and matplotlib (plots and pictures), all in
-  requirements.txt.
+- Python 3 with numpy, scipy (sparse solve of the coupler's wiring
+  network), pytest, gdstk, scikit-rf (read back the Touchstone files in the
+  tests) and matplotlib (plots and pictures), all in requirements.txt.
 
 ## 5. Repository
 
