@@ -751,9 +751,10 @@ limits at Tj 90 C (technology LEF of sky130_fd_sc_hd), with its current at
 ff_hot. The termination switch carries no DC current, so its RF current at
 +6 dBm incident is held to the rms limits of the metals and to the average
 limits of the cuts. The mixer's DC paths are its bleed strings, at most
-about 40 uA from their 50 kohm and more, and the coupler has no DC path
-(its RF current at +6 dBm incident is at most 17.8 mA rms in the port
-spine, against 34.7 mA). The table is written by ``make currents`` (the
+about 40 uA by hand from their 50 kohm and more (not simulated), and the
+coupler has no DC path. Its RF current at +6 dBm incident is at most
+17.8 mA rms in the port spine, against 34.7 mA, worked by hand from the
+incident wave and the arm resistances of the schematic. The table is written by ``make currents`` (the
 buffer's operating point at ff_hot and the termination bench, extracted, at
 commit 9553079). The worst path uses 67 % of its limit.
 
