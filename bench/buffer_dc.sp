@@ -24,7 +24,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 vdd 0 savor_rx
 
 .control
 set num_threads=1

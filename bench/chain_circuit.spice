@@ -9,10 +9,13 @@
 .param term_on=0 short_on=0 sample_on=0 dc_reading=0
 .param emf=0.065
 
-* supply with package model
+* vdd and lo_vdd from one 1.8 V rail, each pin behind its own package model.
+* vsupply carries both, so its current is the receiver's whole supply power.
 vsupply   supply 0       dc {vdd}
 lsupply   supply supply_l 1n
 rsupply   supply_l vdd   0.5
+llosupply supply lo_supply_l 1n
+rlosupply lo_supply_l lo_vdd 0.5
 
 * stimulus, -25 dBm incident at the port
 vgen      gen 0          dc 0 sin(0 {emf} {rf_hz})
@@ -45,6 +48,6 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
 
 .include $ROOT/bench/lo_start.spice

@@ -8,10 +8,12 @@ SAVOR compression: lowest gain code, short and open, stepped stimulus
 .param short_on=1
 .param emf=0.116
 
-* supply with package model
+* vdd and lo_vdd from one 1.8 V rail, each pin behind its own package model
 vsupply   supply 0       dc {vdd}
 lsupply   supply supply_l 1n
 rsupply   supply_l vdd   0.5
+llosupply supply lo_supply_l 1n
+rlosupply lo_supply_l lo_vdd 0.5
 
 * stimulus
 vgen      gen 0          dc 0 sin(0 {emf} 2.01g)
@@ -40,7 +42,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
 
 .include $ROOT/bench/lo_start.spice
 

@@ -24,7 +24,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 vdd 0 savor_rx
 
 * start the IF amplifier and the mixer nodes at vdd
 .nodeset v(ifp)={vdd} v(ifn)={vdd} v(xrx.mixp)={vdd} v(xrx.mixn)={vdd} v(xrx.bufp)={vdd} v(xrx.bufn)={vdd}

@@ -5,10 +5,17 @@ SAVOR leakage: LO at the test port, stimulus off
 
 .include $ROOT/netlist/savor_rx.spice
 
-* supply with package model
+* Every supply and ground pin behind its own package model. An ideal ground
+* hides the LO current's return through the coupler's references.
 vsupply   supply 0       dc {vdd}
 lsupply   supply supply_l 1n
 rsupply   supply_l vdd   0.5
+llosupply supply lo_supply_l 1n
+rlosupply lo_supply_l lo_vdd 0.5
+lground   0 ground_l     1n
+rground   ground_l vss   0.5
+lloground 0 lo_ground_l  1n
+rloground lo_ground_l lo_vss 0.5
 
 * stimulus off behind 50 ohm
 rgen      rfin 0         50
@@ -35,7 +42,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss lo_vdd lo_vss savor_rx
 
 .include $ROOT/bench/lo_start.spice
 

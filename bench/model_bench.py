@@ -103,7 +103,7 @@ def blocks_ac_deck(header, netlist):
                   f"cifn_{name} ifn_{name} 0 1p",
                   f"rif_{name} ifp_{name} ifn_{name} 10k",
                   f"xrx_{name} rfin_{name} port_{name} lo_{name} 0 ifp_{name} ifn_{name} 0 vdd 0 "
-                  f"vdd 0 savor_rx"]
+                  f"vdd 0 vdd 0 savor_rx"]
         saves += [f"v(port_{name})", f"v(xrx_{name}.ref)", f"vsense_{name}#branch",
                   f"v(xrx_{name}.xbuffer.gatep)", f"v(xrx_{name}.xbuffer.gaten)"]
 

@@ -40,7 +40,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 vdd 0 savor_rx
 
 * ----------------------------------------------------------------------------
 * Same blocks, LO driver outputs crossed at the mixer: lop low, lon high

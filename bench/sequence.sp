@@ -12,10 +12,12 @@ SAVOR sequence: savor_ctrl drives the receiver through reset, LO, gain and load
 .param emf=0.065
 .param reset_off=0.5u lo_request=1u gain_request=14.4u load_request=16.6u
 
-* supply ramp with package model
+* supply ramp on vdd and lo_vdd, each pin behind its own package model
 vsupply   supply 0       pwl(0 0 0.5u {vdd})
 lsupply   supply supply_l 1n
 rsupply   supply_l vdd   0.5
+llosupply supply lo_supply_l 1n
+rlosupply lo_supply_l lo_vdd 0.5
 
 * stimulus 0.11 GHz, -25 dBm incident at a short
 vgen      gen 0          dc 0 sin(0 {emf} 110meg)
@@ -34,7 +36,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
 
 * ----------------------------------------------------------------------------
 * Back end: 40 MHz clock and requests

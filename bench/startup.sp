@@ -7,10 +7,12 @@ SAVOR startup: supply ramps and a late LO, top gain code
 
 .param ramp=1u lo_en_at=0 lo_en_edge=1u lo_amp=0.6325
 
-* supply ramp with package model
+* supply ramp on vdd and lo_vdd, each pin behind its own package model
 vsupply   supply 0       pwl(0 0 {ramp} {vdd})
 lsupply   supply supply_l 1n
 rsupply   supply_l vdd   0.5
+llosupply supply lo_supply_l 1n
+rlosupply lo_supply_l lo_vdd 0.5
 
 * stimulus off behind 50 ohm
 rgen      rfin 0         50
@@ -36,7 +38,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
 
 * The runs with the LO take a 0.25 ns step limit, which ngspice finishes
 * faster than 1 ns with a 0.1 GHz LO because it rejects fewer steps.

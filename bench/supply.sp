@@ -5,7 +5,8 @@ SAVOR supply: five supply tones to the differential IF, 1 GHz LO
 
 .include $ROOT/netlist/savor_rx.spice
 
-* supply with five 5 mV tones, then the package model
+* Five 5 mV tones on the 1.8 V rail, which feeds vdd and lo_vdd, each pin
+* behind its own package model
 vsupply   supply 0       dc {vdd}
 vtone1    tone1 supply   dc 0 sin(0 5m 1meg)
 vtone2    tone2 tone1    dc 0 sin(0 5m 2meg)
@@ -14,6 +15,8 @@ vtone10   tone10 tone5   dc 0 sin(0 5m 10meg)
 vtone20   tone20 tone10  dc 0 sin(0 5m 20meg)
 lsupply   tone20 supply_l 1n
 rsupply   supply_l vdd   0.5
+llosupply tone20 lo_supply_l 1n
+rlosupply lo_supply_l lo_vdd 0.5
 
 * stimulus off behind 50 ohm
 rgen      rfin 0         50
@@ -41,7 +44,7 @@ cifp      ifp 0          1p
 cifn      ifn 0          1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
 
 .include $ROOT/bench/lo_start.spice
 

@@ -65,7 +65,11 @@ The top cell savor_rx (netlist/savor_rx.spice) has the pins below.
      - Termination switch on (load standard)
    * - vdd, vss
      - supply
-     - Supply and ground
+     - Supply and ground of every block but the LO driver
+   * - lo_vdd, lo_vss
+     - supply
+     - Supply and ground of the LO driver, its termination and its
+       decoupling, from the same 1.8 V rail as vdd
 
 The receiver is specified and simulated under the conditions below. Every
 figure of section 3 holds over them unless its row names a corner.
@@ -126,9 +130,11 @@ figure of section 3 holds over them unless its row names a corner.
 
 The corners are tt (tt devices, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors
-and capacitors). The benches feed vdd through 1 nH and 0.5 ohm where the LO
-runs, and the electrode is 5 ohm in series with 100 fF in air, or with
-200 fF beside 2 kohm with a sample.
+and capacitors). The benches feed vdd and lo_vdd from one source, each
+through its own 1 nH and 0.5 ohm, where the LO runs. The leakage bench also
+returns vss and lo_vss to the board ground through 1 nH and 0.5 ohm each.
+The electrode is 5 ohm in series with 100 fF in air, or with 200 fF beside
+2 kohm with a sample.
 
 3. Results
 ----------

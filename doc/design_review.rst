@@ -453,15 +453,19 @@ changed as below.
      - The LO driver gets its own supply domain (lo_vdd, lo_vss, its own
        substrate region), and the leakage bench puts every supply and
        ground pin behind its own package model.
-     - Not built yet: the LO driver's supply domain and the drawn macro that
-       follow. signoff/pending keeps it open (lo_return_path).
+     - savor_rx has lo_vdd and lo_vss, which carry only the LO driver with
+       its termination and decoupling. The lo_leakage rows are judged on the
+       leakage bench with vdd, lo_vdd, vss and lo_vss each behind 1 nH and
+       0.5 ohm (schematic trial before the split: -34.4 dBm at tt). The
+       drawn macro's leakage row follows with the macro.
    * - 31
      - With 25 ohm arms and 50 ohm at the port, a current into port, rfin or
        ref reaches the port through about 26, 14 and 10 ohm, so 1 fF into
        rfin gives -63.8 dBm rather than the -70 dBm planned.
      - overstated margin
      - A budget of 0.3 fF of net coupling into each of port, rfin and ref.
-     - Not built yet: the leakage row of the drawn macro.
+     - Not built yet: the leakage row of the drawn macro. The split supply
+       domains that the budget adds to are in the lo_leakage rows.
 
 6. Simulation cost
 ------------------

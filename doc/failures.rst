@@ -564,3 +564,19 @@ worst supply rejection at every corner. The supply check's window is now
 0.25 V, which an amplifier stuck at a rail still misses by 0.24 V or more,
 and the offset stands in signoff/pending until the amplifier is redesigned.
 
+
+56. LO current returned through the coupler's ground
+----------------------------------------------------
+
+The LO input's 50 ohm termination and the LO driver shared vdd and vss with
+every block, and every bench tied vss to the ideal ground, so the leakage
+bench read -108.9 dBm. With vss behind 0.5 nH and 0.2 ohm the schematic
+receiver read -34.4, -35.2 and -33.4 dBm at tt, ss_cold and ff_hot, because
+the ground voltage of the LO current reaches the port through the foot of
+Rref, the dummies and both switches. A separate lo_vss alone gave -42.9 dBm
+at tt, since the current still returned through vdd and the decoupling. The
+LO driver, its termination and its decoupling now sit on their own lo_vdd
+and lo_vss, and the leakage bench puts vdd, lo_vdd, vss and lo_vss each
+behind 1 nH and 0.5 ohm: -64.18, -67.30 and -64.23 dBm (``signoff sim
+signoff/savor.toml leakage --corner tt,ss_cold,ff_hot``, extracted core,
+schematic LO driver, IF amplifier and bias block).

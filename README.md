@@ -88,7 +88,8 @@ The top cell savor_rx (netlist/savor_rx.spice) has the following pins.
 | ifp, ifn | output | Differential IF, 10 MHz, common mode 0.3 x vdd |
 | g10, g20 | input | Gain: none high 0 dB, g10 10 dB, g20 20 dB (g20 wins) |
 | term_en | input | Termination switch on (load standard) |
-| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C, every block but the LO driver |
+| lo_vdd, lo_vss | supply | LO driver, its termination and decoupling, from the same rail as vdd |
 
 ## 3. Datasheet
 
