@@ -391,15 +391,14 @@ for mos in (decap_p, *dummy_p):
         mos.strip(index, NTAP_Y[1])
 for units, mos in mirrors:
     mos.strip(1, NTAP_Y[1])
-    path("mirror source column", "supply", 0.5 / 5, "mcon", cuts=mos.column_mcons)
+    path("mirror source column", "ibuf+iif", 0.25, "mcon", cuts=mos.column_mcons)
     for index, unit in ((0, units[0]), (2, units[1])):
         bar = BARS[MIRROR_DRAIN[unit]]
         cuts = mos.strip(index, bar[0], bar)
-        role = "ibuf" if unit == "B" else "iif" if unit == "C" else "ibuf"
-        share = 0.25
-        path(f"mirror {unit} drain", role, share, "via1", cuts=cuts)
-        path(f"mirror {unit} drain", role, share, "mcon", cuts=mos.column_mcons)
-        path(f"mirror {unit} drain", role, share, "met1", width=230)
+        role = "iif" if unit == "C" else "ibuf"
+        path(f"mirror {unit} drain", role, 0.25, "via1", cuts=cuts)
+        path(f"mirror {unit} drain", role, 0.25, "mcon", cuts=mos.column_mcons)
+        path(f"mirror {unit} drain", role, 0.25, "met1", width=230)
 
 pull.strip(0, NTAP_Y[1])
 pull.strip(1, BARS["st"][0], BARS["st"])
@@ -504,6 +503,8 @@ divider_half("vcm", False)
 divider_half("vmix", True)
 box(MET1, LEFT_RAIL[0], PTAP_Y[0], LEFT_RAIL[1], 31500)
 box(MET1, RIGHT_RAIL[0], PTAP_Y[0], RIGHT_RAIL[1], 31500)
+# The bench does not separate the divider current, so an eighth of the supply
+# stands in for it, about three times the 3.3 uA that a string draws at 1.98 V.
 path("divider heads", "supply", 1 / 8, "mcon", cuts=6)
 path("vss rails", "return", 1, "met1", width=LEFT_RAIL[1] - LEFT_RAIL[0])
 
