@@ -175,10 +175,13 @@ plots:
 
 # every drawn DC path above 0.1 mA at ff_hot against the kit's current limits,
 # written to doc/current_table.rst for the datasheet
+CURRENTS := build/currents
+
 currents: extract
-	signoff sim signoff/savor_buffer.toml buffer_currents --corner ff_hot --samples 0 --out build/b_currents
-	signoff sim $(CONFIG) termination --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/b_term
-	$(PYTHON) layout/current_table.py --rst doc/current_table.rst build/b_currents build/b_term
+	signoff sim signoff/savor_buffer.toml buffer_currents --corner ff_hot --samples 0 --out $(CURRENTS)/savor_buffer
+	signoff sim signoff/savor_bias.toml bias_currents --corner ff_hot --samples 0 --out $(CURRENTS)/savor_bias
+	signoff sim $(CONFIG) termination --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(CURRENTS)/savor_term_switch
+	$(PYTHON) layout/current_table.py --rst doc/current_table.rst $(CURRENTS)
 
 # operating point started with the IF outputs at vdd
 latch: extract

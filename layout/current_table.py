@@ -2,12 +2,12 @@
 # ============================================================================
 # current_table.py  DC paths of the drawn blocks against current limits
 # ============================================================================
-"""Usage: python3 layout/current_table.py [--rst FILE] [BUFFER_RUN [SWITCH_RUN]]
+"""Usage: python3 layout/current_table.py [--rst FILE] [RUNS]
 
-BUFFER_RUN and SWITCH_RUN are the output folders (default build/b_currents and
-build/b_term) of
-  signoff sim signoff/savor_buffer.toml buffer_currents --corner ff_hot --samples 0 --out BUFFER_RUN
-  signoff sim signoff/savor.toml termination --corner tt,ss_cold,ff_hot --samples 0 --out SWITCH_RUN"""
+RUNS (default build/currents) holds one signoff sim output folder for each
+drawn block with DC current, named after the block, and one for the
+termination switch, as make currents writes them with the commands of
+SOURCES and SWITCH_COMMAND."""
 
 import re
 import sys
@@ -28,8 +28,15 @@ AIM              = 0.70
 CORNER           = "ff_hot"
 Z0               = 50.0
 TOP_INCIDENT_DBM = 6.0
-BUFFER_COMMAND   = ("signoff sim signoff/savor_buffer.toml buffer_currents --corner ff_hot "
-                    "--samples 0 --out {run}")
+RUNS             = "build/currents"
+
+# branch currents of each block: configuration, bench and the log it prints to
+SOURCES = {
+    "savor_buffer": ("signoff/savor_buffer.toml", "buffer_currents", "command.log"),
+    "savor_bias":   ("signoff/savor_bias.toml",   "bias_currents",   "run.log"),
+}
+SWITCH_BLOCK     = "savor_term_switch"
+BLOCK_COMMAND    = "signoff sim {config} {bench} --corner ff_hot --samples 0 --out {run}"
 SWITCH_COMMAND   = ("signoff sim signoff/savor.toml termination --corner tt,ss_cold,ff_hot "
                     "--samples 0 --out {run}")
 
@@ -42,12 +49,16 @@ SWITCH_OHM = re.compile(r"^switch_dc_ohm = (\S+)$", re.MULTILINE)
 # ----------------------------------------------------------------------------
 
 def path_current(path, currents):
-    """Branch current of a path in mA; roles joined by '+' add up."""
+    """Branch current of a path in mA, from its block's currents by role;
+    roles joined by '+' add up."""
+    block = currents.get(path["block"])
+    if block is None:
+        raise KeyError(f"{path['block']}: no branch currents")
     total = 0.0
     for role in path["role"].split("+"):
-        if role not in currents:
+        if role not in block:
             raise KeyError(f"{path['block']} {path['path']}: no current for {role}")
-        total += currents[role]
+        total += block[role]
     return total * path["share"]
 
 
@@ -138,10 +149,11 @@ def rst_table(rows, sources):
 # Inputs
 # ----------------------------------------------------------------------------
 
-def read_currents(run):
-    log = Path(run) / "spec" / "buffer_currents" / CORNER / "command.log"
+def read_currents(run, bench, log_name):
+    """Branch currents in mA that a block's bench printed at the corner."""
+    log = Path(run) / "spec" / bench / CORNER / log_name
     if not log.is_file():
-        raise FileNotFoundError(f"{log}: no buffer_currents run at {CORNER}")
+        raise FileNotFoundError(f"{log}: no {bench} run at {CORNER}")
     currents = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
     if not currents:
         raise ValueError(f"{log}: no figures")
@@ -158,9 +170,9 @@ def read_switch_ohm(run):
 
 
 def drawn_paths():
-    import savor_buffer
-    import savor_term_switch
-    return savor_buffer.PATHS + savor_term_switch.PATHS
+    import importlib
+    return [path for block in (*SOURCES, SWITCH_BLOCK)
+            for path in importlib.import_module(block).PATHS]
 
 
 def main():
@@ -170,15 +182,22 @@ def main():
         if len(arguments) < 2:
             sys.exit("--rst needs a file")
         rst_path, arguments = arguments[1], arguments[2:]
-    buffer_run = arguments[0] if len(arguments) > 0 else "build/b_currents"
-    switch_run = arguments[1] if len(arguments) > 1 else "build/b_term"
-    currents = read_currents(buffer_run)
-    ohm = read_switch_ohm(switch_run)
-    currents["switch_rms"] = switch_rms_ma(ohm)
+    runs = Path(arguments[0] if arguments else RUNS)
+
+    currents = {}
+    sources = []
+    for block, (config, bench, log_name) in SOURCES.items():
+        currents[block] = read_currents(runs / block, bench, log_name)
+        sources.append(BLOCK_COMMAND.format(config=config, bench=bench, run=runs / block))
+    ohm = read_switch_ohm(runs / SWITCH_BLOCK)
+    currents[SWITCH_BLOCK] = {"switch_rms": switch_rms_ma(ohm)}
+    sources.append(SWITCH_COMMAND.format(run=runs / SWITCH_BLOCK))
     rows = table(drawn_paths(), currents)
-    print(f"DC currents from: {BUFFER_COMMAND.format(run=buffer_run)}")
+
+    for source in sources:
+        print(f"from: {source}")
     print(f"switch on at {TOP_INCIDENT_DBM:+.0f} dBm incident, {ohm:.1f} ohm, "
-          f"{currents['switch_rms']:.2f} mA rms, from: {SWITCH_COMMAND.format(run=switch_run)}")
+          f"{currents[SWITCH_BLOCK]['switch_rms']:.2f} mA rms")
     print(f"{'block':<19}{'path':<38}{'layer':<14}{'mA':>8}{'cuts or width':>18}"
           f"{'limit mA':>10}{'used':>7}")
     for row in rows:
@@ -187,7 +206,6 @@ def main():
               f"  {verdict(row)}")
     print(summary(rows))
     if rst_path:
-        sources = [BUFFER_COMMAND.format(run=buffer_run), SWITCH_COMMAND.format(run=switch_run)]
         Path(rst_path).write_text(rst_table(rows, sources))
     return 1 if any(row["utilisation"] > 1 for row in rows) else 0
 

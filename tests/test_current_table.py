@@ -30,14 +30,14 @@ def metal_path(name="bar", role="tailp", share=1.0, width=1.2, layer="met2"):
 # ----------------------------------------------------------------------------
 
 def test_cut_path_known_answer():
-    rows = table([via_path(share=0.5, cuts=2)], {"loadp_unit": 1.0})
+    rows = table([via_path(share=0.5, cuts=2)], {"cell": {"loadp_unit": 1.0}})
     assert rows[0]["current_ma"] == pytest.approx(0.5)
     assert rows[0]["limit_ma"] == pytest.approx(0.58)
     assert rows[0]["utilisation"] == pytest.approx(0.5 / 0.58)
 
 
 def test_metal_path_known_answer():
-    rows = table([metal_path()], {"tailp": 2.256})
+    rows = table([metal_path()], {"cell": {"tailp": 2.256}})
     assert rows[0]["limit_ma"] == pytest.approx(3.36)
     assert rows[0]["utilisation"] == pytest.approx(2.256 / 3.36)
 
@@ -45,14 +45,15 @@ def test_metal_path_known_answer():
 def test_parallel_metals_held_to_rms_limit():
     path = {"block": "switch", "path": "column", "role": "switch_rms", "share": 0.25,
             "layer": "met1+met2", "rms": True, "widths_um": {"met1": 0.26, "met2": 0.30}}
-    rows = table([path], {"switch_rms": 9.2})
+    rows = table([path], {"switch": {"switch_rms": 9.2}})
     assert rows[0]["limit_ma"] == pytest.approx(0.56 * 6.1)
     assert rows[0]["current_ma"] == pytest.approx(2.3)
     assert rows[0]["layer"] == "met1+met2 rms"
 
 
 def test_roles_joined_by_plus_add_up():
-    rows = table([via_path(role="divider+pfet_gate", cuts=1)], {"divider": 0.12, "pfet_gate": 0.06})
+    rows = table([via_path(role="divider+pfet_gate", cuts=1)],
+                 {"cell": {"divider": 0.12, "pfet_gate": 0.06}})
     assert rows[0]["current_ma"] == pytest.approx(0.18)
 
 
@@ -70,33 +71,34 @@ def test_switch_current_known_answer():
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_first_in_both_orders(order):
     paths = [via_path("light", cuts=6), via_path("heavy", cuts=2)][::order]
-    rows = table(paths, {"loadp_unit": 0.4})
+    rows = table(paths, {"cell": {"loadp_unit": 0.4}})
     assert [row["path"] for row in rows] == ["heavy", "light"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_repeated_path_keeps_its_worst(order):
     paths = [via_path(share=0.2), via_path(share=0.6)][::order]
-    rows = table(paths, {"loadp_unit": 1.0})
+    rows = table(paths, {"cell": {"loadp_unit": 1.0}})
     assert len(rows) == 1
     assert rows[0]["current_ma"] == pytest.approx(0.6)
 
 
 def test_path_over_its_limit_is_flagged():
-    rows = table([via_path(cuts=1), metal_path()], {"loadp_unit": 0.9, "tailp": 1.0})
+    rows = table([via_path(cuts=1), metal_path()], {"cell": {"loadp_unit": 0.9, "tailp": 1.0}})
     assert verdict(rows[0]) == "OVER"
     assert "1 over the limit" in summary(rows)
     assert rows[0]["path"] in summary(rows)
 
 
 def test_path_above_aim_is_marked():
-    rows = table([via_path(cuts=1)], {"loadp_unit": 0.25})
+    rows = table([via_path(cuts=1)], {"cell": {"loadp_unit": 0.25}})
     assert verdict(rows[0]) == "above aim"
     assert "none over the limit" in summary(rows)
 
 
 def test_small_paths_are_left_out():
-    rows = table([via_path("small"), metal_path("large")], {"loadp_unit": 0.05, "tailp": 2.0})
+    rows = table([via_path("small"), metal_path("large")],
+                 {"cell": {"loadp_unit": 0.05, "tailp": 2.0}})
     assert [row["path"] for row in rows] == ["large"]
 
 
@@ -106,7 +108,9 @@ def test_small_paths_are_left_out():
 
 def test_missing_current_fails():
     with pytest.raises(KeyError, match="loadp_unit"):
-        table([via_path()], {"tailp": 1.0})
+        table([via_path()], {"cell": {"tailp": 1.0}})
+    with pytest.raises(KeyError, match="cell"):
+        table([via_path()], {"other": {"loadp_unit": 1.0}})
 
 
 @pytest.mark.parametrize("change", [{"cuts": 0}, {"cuts": None}, {"layer": "li1"}])
@@ -114,17 +118,17 @@ def test_path_without_geometry_fails(change):
     path = via_path()
     path.update(change)
     with pytest.raises(ValueError):
-        table([path], {"loadp_unit": 1.0})
+        table([path], {"cell": {"loadp_unit": 1.0}})
 
 
 def test_metal_without_width_fails():
     with pytest.raises(ValueError, match="width"):
-        table([metal_path(width=0)], {"tailp": 1.0})
+        table([metal_path(width=0)], {"cell": {"tailp": 1.0}})
 
 
 def test_no_paths_fail():
     with pytest.raises(ValueError):
-        table([], {"tailp": 1.0})
+        table([], {"cell": {"tailp": 1.0}})
     with pytest.raises(ValueError):
         summary([])
 
@@ -144,19 +148,19 @@ def write_log(folder, text):
 
 def test_reads_the_run_figures(tmp_path):
     write_log(tmp_path, "tailp_ma = 2.25602\nloadp_unit_ma = 1.12801\nsupply_ma = 4.75975\n")
-    currents = read_currents(tmp_path)
+    currents = read_currents(tmp_path, "buffer_currents", "command.log")
     assert currents == {"tailp": 2.25602, "loadp_unit": 1.12801, "supply": 4.75975}
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        read_currents(tmp_path)
+        read_currents(tmp_path, "buffer_currents", "command.log")
 
 
 def test_garbled_run_fails(tmp_path):
     write_log(tmp_path, "Traceback (most recent call last):\nRuntimeError: ngspice exit 1\n")
     with pytest.raises(ValueError):
-        read_currents(tmp_path)
+        read_currents(tmp_path, "buffer_currents", "command.log")
 
 
 def test_switch_takes_the_lowest_resistance(tmp_path):
@@ -179,19 +183,24 @@ def test_switch_run_missing_fails(tmp_path):
 def test_drawn_paths_name_bench_roles_and_geometry():
     from buffer_currents import ROLES
 
-    known = {f"{role}{suffix}" for role in ROLES for suffix in ("", "_unit")}
-    known |= {"supply", "switch_rms"}
+    known = {"savor_buffer": {f"{role}{suffix}" for role in ROLES for suffix in ("", "_unit")}
+             | {"supply"},
+             "savor_term_switch": {"switch_rms"},
+             "savor_bias": {"supply", "return", "ibuf", "iif"}}
     paths = current_table.drawn_paths()
-    assert {path["block"] for path in paths} == {"savor_buffer", "savor_term_switch"}
+    assert {path["block"] for path in paths} == set(known)
     for path in paths:
-        assert set(path["role"].split("+")) <= known, path
+        assert set(path["role"].split("+")) <= known[path["block"]], path
         limit, _ = current_table.capacity(path)
         assert limit > 0
 
 
-def test_dead_buffer_fails():
+def test_dead_blocks_fail():
     paths = current_table.drawn_paths()
-    zeros = {role: 0.0 for path in paths for role in path["role"].split("+")}
+    zeros = {}
+    for path in paths:
+        for role in path["role"].split("+"):
+            zeros.setdefault(path["block"], {})[role] = 0.0
     with pytest.raises(ValueError):
         summary(table(paths, zeros))
 
