@@ -8,7 +8,8 @@
 * Input termination and coupling
 * ---------------------------------------------------------------------------
 xrterm           lo       vss      vss               sky130_fd_pr__res_high_po    w=5.73 l=5.8 m=8                                                      $ 50 ohm, wide to swamp heads
-xccouple         lo       in                         sky130_fd_pr__cap_mim_m3_1   w=32 l=32                                                             $ 2 pF, passes 0.1 GHz
+xccouple1        lo       in                         sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57                                                       $ 1 pF each, the kit limits a side to 30 um
+xccouple2        lo       in                         sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 
 * ---------------------------------------------------------------------------
 * Enable
@@ -86,21 +87,6 @@ xplatch3b        lop      lon      vdd      vdd      sky130_fd_pr__pfet_01v8    
 * ---------------------------------------------------------------------------
 * Supply decoupling
 * ---------------------------------------------------------------------------
-xdecap           vss      vdd      vss      vss      sky130_fd_pr__nfet_01v8      w=5 l=2 m=650 ad=1.45 as=1.45 pd=10.58 ps=10.58                       $ 52 pF, short l for low ESR
-
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_in   in    vss   3f
-cw_a    a     vss   3f
-cw_b    b     vss   3f
-cw_c    c     vss   3f
-cw_d    d     vss   3f
-cw_p1   p1    vss   3f
-cw_n1   n1    vss   3f
-cw_p2   p2    vss   5f
-cw_n2   n2    vss   5f
-cw_lop  lop   vss   10f
-cw_lon  lon   vss   10f
+xdecap           vss      vdd      vss      vss      sky130_fd_pr__nfet_01v8      w=14 l=2 m=240 ad=4.06 as=4.06 pd=28.58 ps=28.58                      $ 54 pF at 8 fF/um2, short l for low ESR
 
 .ends savor_lo_driver
