@@ -19,6 +19,18 @@ import sys
 MOS = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$",
                  re.IGNORECASE)
 SUMMED = ("ad", "as", "pd", "ps", "w")
+SCALE = re.compile(r"^([-+0-9.eE]+)(meg|[tgkmunpf])?$", re.IGNORECASE)
+FACTOR = {None: 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number; Magic writes a large shared junction as, say, 1.03719k."""
+    match = SCALE.match(text)
+    if not match:
+        raise ValueError(f"unparsed number '{text}'")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * FACTOR[suffix]
 
 
 def parameters(text):
@@ -27,7 +39,7 @@ def parameters(text):
         name, equals, value = item.partition("=")
         if not equals:
             raise ValueError(f"unparsed parameter '{item}'")
-        values[name.lower()] = float(value)
+        values[name.lower()] = number(value)
     return values
 
 

@@ -19,15 +19,15 @@ OUTPUT = Path("build/gds") / f"{CELL}.gds"
 # ----------------------------------------------------------------------------
 
 # inverter rows, local y from the vss rail's centre line
-RAIL_HALF     = 600
-N_TOP         = 3000
-N_BAR         = (3200, 3530)
-TRACK_Y       = [3950 + 500 * index for index in range(5)]
-P_BAR         = (6370, 6700)
-P_BOTTOM      = 6900
-VDD_Y         = 13150
+RAIL_HALF     = 800
+N_TOP         = 3200
+N_BAR         = (3400, 3730)
+TRACK_Y       = [4150 + 500 * index for index in range(5)]
+P_BAR         = (6570, 6900)
+P_BOTTOM      = 7100
+VDD_Y         = 13550
 ROW_PITCH     = VDD_Y
-WELL_BOTTOM   = 6250
+WELL_BOTTOM   = 6450
 SLICE_GAP     = 1000
 AXIS_GAP      = 1200
 
@@ -523,7 +523,6 @@ for sign in (-1, 1):
         path("vss spine at the ring", "supply", 1, "via1", cuts=cuts)
 path("vss spine", "supply", 1, "met2", width=SPINE)
 path("vdd spine", "supply", 1, "met2", width=SPINE)
-path("ring", "supply", 1, "met1", width=RING)
 
 # ----------------------------------------------------------------------------
 # Decoupling
@@ -558,8 +557,11 @@ for sign in (-1, 1):
         base = decap_base + pair * 30620
         box(MET1, sign * VSS_SPINE[0], base, x1 if sign > 0 else x0, base + 1000)
         tap(x0, base + 295, x1, base + 705)
-        # the top rail meets row rail 4 on the spine, which carries its cuts
-        if all(abs(base + 500 - index * ROW_PITCH) > 1100 for index in range(0, 5, 2)):
+        # A rail that meets a row rail or the termination's return bar on the
+        # spine shares that one's cuts.
+        landed = [(y - RAIL_HALF, y + RAIL_HALF) for y in range(0, 5 * ROW_PITCH, 2 * ROW_PITCH)]
+        landed.append((RING_BOTTOM, TERM_Y - 400))
+        if all(base + 1000 + 300 < low or base - 300 > high for low, high in landed):
             via_columns(1, (sign * VSS_SPINE[0], sign * VSS_SPINE[1]), base, base + 1000)
         if pair == DECAP_PAIRS:
             break
@@ -669,7 +671,14 @@ for index in range(TERM_UNITS):
     head_mcons = resistor(x, TERM_Y, TERM_WIDTH, TERM_LENGTH)
 term_x1 = term_x0 + TERM_UNITS * TERM_PITCH - 480
 vss_bar = (RING_BOTTOM, TERM_Y - 400)
-box(MET1, term_x0 + 50, vss_bar[0], term_x1 - 50, vss_bar[1])
+box(MET1, -VSS_SPINE[1], vss_bar[0], VSS_SPINE[1], vss_bar[1])
+for sign in (-1, 1):
+    cuts = via_columns(1, (sign * VSS_SPINE[0], sign * VSS_SPINE[1]), RING_BOTTOM + RING,
+                       vss_bar[1])
+path("termination return at each spine", "termination_rms", 1 / 2, "via1", cuts=cuts, rms=True)
+path("termination return bar", "termination_rms", 1 / 2, "met1", width=vss_bar[1] - vss_bar[0],
+     rms=True)
+path("vss spine, termination return", "termination_rms", 1 / 2, "met2", width=SPINE, rms=True)
 lo_bar = (TERM_Y + TERM_LENGTH - 50, TERM_Y + TERM_LENGTH + 2055)
 box(MET1, term_x0 + 50, lo_bar[0], term_x1 - 50, lo_bar[1])
 path("termination heads", "termination_rms", 1 / TERM_UNITS, "mcon", cuts=head_mcons, rms=True)
@@ -703,7 +712,7 @@ pin_y = RING_BOTTOM + 500
 label("lo", MET2, 0, pin_y, pin=True)
 label("lo_en", MET2, LO_EN_X, pin_y, pin=True)
 label("vdd", MET2, -(VDD_SPINE[0] + SPINE // 2), pin_y, pin=True)
-label("vss", MET1, -10000, pin_y, pin=True)
+label("vss", MET2, -(VSS_SPINE[0] + SPINE // 2), pin_y, pin=True)
 
 # ----------------------------------------------------------------------------
 # Output

@@ -53,6 +53,16 @@ def test_other_gate_or_length_kept_apart_and_rest_kept():
     assert merged[0].startswith("*") and merged[-1] == ".ends"
 
 
+def test_scaled_values_are_read():
+    merged = merge(["X0 d g s b sky130_fd_pr__nfet_01v8 ad=2 pd=4 as=1.5k ps=7.3k w=14 l=2",
+                    "X1 d g s b sky130_fd_pr__nfet_01v8 ad=2 pd=4 as=500m ps=700m w=14 l=2"])
+    values = fields(devices(merged)[0])
+    assert float(values["as"]) == pytest.approx(1500.5)
+    assert float(values["ps"]) == pytest.approx(7300.7)
+    with pytest.raises(ValueError):
+        merge(["X0 d g s b sky130_fd_pr__nfet_01v8 ad=2 pd=4 as=1.5q ps=7 w=14 l=2"])
+
+
 def test_garbled_or_incomplete_device_fails():
     with pytest.raises(ValueError):
         merge(["X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd pd=2 as=3 ps=4 w=5 l=0.15"])
