@@ -75,12 +75,22 @@ def merge(lines):
         if not isinstance(entry, tuple):
             merged.append(entry)
             continue
-        model, drain, gate, source, bulk, length, _ = entry
+        model, drain, gate, source, bulk, length, width = entry
         fingers = groups[entry]
         total = {name: sum(finger[name] for finger in fingers) for name in SUMMED}
-        merged.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} "
-                      f"ad={total['ad']:.6g} pd={total['pd']:.6g} as={total['as']:.6g} "
-                      f"ps={total['ps']:.6g} w={total['w']:.6g} l={length:.6g} nf={len(fingers)}")
+        # A MOS capacitor (drain on source) is written as m copies of one finger,
+        # because the kit's model bins refuse a total width of hundreds of um.
+        if drain == source:
+            count = len(fingers)
+            merged.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} "
+                          f"ad={total['ad'] / count:.6g} pd={total['pd'] / count:.6g} "
+                          f"as={total['as'] / count:.6g} ps={total['ps'] / count:.6g} "
+                          f"w={width:.6g} l={length:.6g} m={count}")
+        else:
+            merged.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} "
+                          f"ad={total['ad']:.6g} pd={total['pd']:.6g} as={total['as']:.6g} "
+                          f"ps={total['ps']:.6g} w={total['w']:.6g} l={length:.6g} "
+                          f"nf={len(fingers)}")
         index += 1
     return merged
 

@@ -63,6 +63,16 @@ def test_scaled_values_are_read():
         merge(["X0 d g s b sky130_fd_pr__nfet_01v8 ad=2 pd=4 as=1.5q ps=7 w=14 l=2"])
 
 
+def test_capacitor_fingers_become_copies_of_one():
+    merged = merge([f"X{index} vss vdd vss vss sky130_fd_pr__nfet_01v8 ad=2 pd=4 as={index} "
+                    f"ps=6 w=14 l=2" for index in range(4)])
+    values = fields(devices(merged)[0])
+    assert values["m"] == "4" and "nf" not in values
+    assert float(values["w"]) == pytest.approx(14)
+    assert float(values["as"]) == pytest.approx((0 + 1 + 2 + 3) / 4)
+    assert float(values["ad"]) == pytest.approx(2)
+
+
 def test_garbled_or_incomplete_device_fails():
     with pytest.raises(ValueError):
         merge(["X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd pd=2 as=3 ps=4 w=5 l=0.15"])
