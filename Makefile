@@ -78,14 +78,17 @@ layout: deps
 	done
 
 # Magic's netlists of the drawn blocks, with each MOS's fingers merged back
-# into one instance for simulation speed
+# into one instance for simulation speed. The LO driver's narrow fingers are
+# kept as copies of one finger, whose model bin is the right one.
 MERGED := savor_term_switch savor_mixer savor_buffer savor_lo_driver
+COPIES := savor_lo_driver
 
 extract: layout
 	@mkdir -p build/merged
 	@for cell in $(MERGED); do \
+	  case " $(COPIES) " in *" $$cell "*) copies=--copies ;; *) copies= ;; esac; \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py $$copies build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------

@@ -48,7 +48,7 @@ def devices(netlist_text, cell="savor_lo_driver"):
     """MOS instances of the cell as (name, drain, gate, source, model)."""
     found, inside = [], False
     for line in netlist_text.splitlines():
-        words = line.split()
+        words = line.split("$")[0].split()
         if not words:
             continue
         keyword = words[0].lower()

@@ -2,7 +2,7 @@
 # ============================================================================
 # merge_fingers.py  Parallel MOS fingers of an extraction as one device
 # ============================================================================
-"""Usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
+"""Usage: python3 layout/merge_fingers.py [--copies] EXTRACTED.spice MERGED.spice
 
 Magic writes every finger of a drawn MOS as its own instance, which made the
 receiver's transients about 2.5 times slower than the schematic. Fingers that
@@ -11,6 +11,11 @@ diffusion nets, are written back as one instance with nf fingers, as the
 schematic writes them. Areas and perimeters add up, a finger drawn the other
 way round gets its drain and source values swapped, and every other line,
 capacitors included, is kept as it is.
+
+With --copies, fingers are written as m copies of one finger instead. ngspice
+picks the kit's model bin by the total width, so w=4.5 nf=4 of an
+nfet_01v8_lvt fell in a bin whose Pclm is negative at tt, while one finger of
+w=1.125 simulates.
 """
 
 import re
@@ -43,7 +48,7 @@ def parameters(text):
     return values
 
 
-def merge(lines):
+def merge(lines, copies=False):
     """Merged netlist lines from extracted netlist lines."""
     groups = {}
     kept = []
@@ -78,9 +83,9 @@ def merge(lines):
         model, drain, gate, source, bulk, length, width = entry
         fingers = groups[entry]
         total = {name: sum(finger[name] for finger in fingers) for name in SUMMED}
-        # A MOS capacitor (drain on source) is written as m copies of one finger,
-        # because the kit's model bins refuse a total width of hundreds of um.
-        if drain == source:
+        # A MOS capacitor (drain on source) is always written as copies, since no
+        # model bin takes a total width of hundreds of um.
+        if copies or drain == source:
             count = len(fingers)
             merged.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} "
                           f"ad={total['ad'] / count:.6g} pd={total['pd'] / count:.6g} "
@@ -96,14 +101,18 @@ def merge(lines):
 
 
 def main():
-    if len(sys.argv) != 3:
+    arguments = sys.argv[1:]
+    copies = arguments[:1] == ["--copies"]
+    if copies:
+        arguments = arguments[1:]
+    if len(arguments) != 2:
         raise SystemExit(__doc__)
-    with open(sys.argv[1]) as handle:
+    with open(arguments[0]) as handle:
         lines = handle.readlines()
     if not any(MOS.match(line.strip()) for line in lines):
-        raise SystemExit(f"{sys.argv[1]}: no MOS device found")
-    with open(sys.argv[2], "w") as handle:
-        handle.write("\n".join(merge(lines)) + "\n")
+        raise SystemExit(f"{arguments[0]}: no MOS device found")
+    with open(arguments[1], "w") as handle:
+        handle.write("\n".join(merge(lines, copies)) + "\n")
 
 
 if __name__ == "__main__":

@@ -406,18 +406,18 @@ front = [inverter("enable", 1, 500, 1000, "lo_en", "enb", n_lvt=False, pad="inne
          Slice("park_input", 2, n=Half(2000, 150, False, "enb", ["vss", "in", "vss"])),
          inverter("input", 1, 1500, 5250, "in", "a", p_lvt=True, p_length=350),
          inverter("stageb", 1, 1500, 5250, "a", "b", p_lvt=True, p_length=350),
-         inverter("stagec", 2, 750, 3000, "b", "c", p_lvt=True, p_length=350),
-         inverter("staged", 2, 1000, 5000, "c", "d")]
+         inverter("stagec", 2, 1000, 4000, "b", "c", p_lvt=True, p_length=350),
+         inverter("staged", 4, 1000, 5000, "c", "d")]
 width = sum(item.span + sum(item.reach()) for item in front) + SLICE_GAP * (len(front) - 1)
 front_end = place(rows[0], front, 1, -width // 2)
 
 # split, enable gating and the first latch
 left = [inverter("latch1_p1", 1, 500, 2000, "n1", "p1"),
-        inverter("split", 2, 750, 3000, "d", "p1", pad="outer"),
+        inverter("split", 4, 750, 3360, "d", "p1", pad="outer"),
         Slice("park_p1", 1, p=Half(500, 150, False, "lo_en", ["vdd", "p1"]), pad="outer")]
 right = [inverter("latch1_n1", 1, 500, 2000, "p1", "n1"),
-         Slice("pass", 1, n=Half(1500, 150, True, "lo_en", ["n1", "d"]),
-               p=Half(4500, 150, False, "enb", ["n1", "d"]), pad="inner"),
+         Slice("pass", 4, n=Half(940, 150, True, "lo_en", ["n1", "d", "n1", "d", "n1"]),
+               p=Half(3200, 150, False, "enb", ["n1", "d", "n1", "d", "n1"]), pad="inner"),
          Slice("park_n1", 1, n=Half(500, 150, False, "enb", ["vss", "n1"]), pad="outer")]
 split_left = place(rows[1], left, -1, AXIS_GAP)
 split_right = place(rows[1], right, 1, AXIS_GAP)
@@ -442,10 +442,11 @@ for row, stages in CHAINS.items():
 # Risers between rows
 # ----------------------------------------------------------------------------
 
-lane = {"p1": -(max(outer_end[2, "p"], split_left) + 1200),
-        "n1": max(outer_end[2, "n"], split_right) + 1200,
-        "p2": -(max(outer_end[3, "p"], outer_end[2, "p"]) + 1200),
-        "n2": max(outer_end[3, "n"], outer_end[2, "n"]) + 1200}
+reach = max(outer_end.values()) + 1200
+reach = max(reach, split_left + 1200, split_right + 1200)
+lane = {"p1": -reach, "n1": reach}
+lane["p2"] = lane["p1"] - 1000
+lane["n2"] = lane["n1"] + 1000
 
 risers = [("d", D_X, (0, 1)), ("lo_en", LO_EN_X, (0, 1)), ("enb", ENB_X, (0, 1)),
           ("in", IN_X, (0,)), ("a", A_X, (0,)),

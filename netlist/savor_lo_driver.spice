@@ -35,10 +35,10 @@ xnparkinput      in       enb      vss      vss      sky130_fd_pr__nfet_01v8    
 * at the trip point that the feedback resistor sets on a.
 xnstageb         b        a        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                        $ copy of input stage
 xpstageb         b        a        vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=5.25 l=0.35 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xnstagec         c        b        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                        $ last small-signal stage
-xpstagec         c        b        vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58                          $ ratio 4 evens rise and fall
-xnstaged         d        c        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ drives both branches
-xpstaged         d        c        vdd      vdd      sky130_fd_pr__pfet_01v8      w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58                           $ ratio 5 sets the duty cycle
+xnstagec         c        b        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ last small-signal stage, drives the larger stage d
+xpstagec         c        b        vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58                         $ ratio 4 evens rise and fall
+xnstaged         d        c        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                           $ drives both branches with their drawn wiring
+xpstaged         d        c        vdd      vdd      sky130_fd_pr__pfet_01v8      w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                          $ ratio 5 sets the duty cycle
 
 * ---------------------------------------------------------------------------
 * Split with enable gating
@@ -46,11 +46,11 @@ xpstaged         d        c        vdd      vdd      sky130_fd_pr__pfet_01v8    
 * With lo_en low the input sits at vss, so a and c rest high and b and d low.
 * The clamps and the gated pass branch then hold p1 high and n1 low, which
 * agrees with d, so nothing fights while parked.
-xnsplit          p1       d        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                        $ inverting branch
-xpsplit          p1       d        vdd      vdd      sky130_fd_pr__pfet_01v8      w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnsplit          p1       d        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                           $ inverting branch
+xpsplit          p1       d        vdd      vdd      sky130_fd_pr__pfet_01v8      w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46                    $ regular Vt pull-up, wide to keep pace at ss_cold
 xpparkp1         p1       lo_en    vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                        $ parks p1 high
-xnpass           d        lo_en    n1       vss      sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                        $ delay of the inverting branch
-xppass           d        enb      n1       vdd      sky130_fd_pr__pfet_01v8      w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnpass           d        lo_en    n1       vss      sky130_fd_pr__nfet_01v8_lvt  w=3.76 l=0.15 ad=1.0904 as=1.0904 pd=8.1 ps=8.1                           $ delay of the inverting branch
+xppass           d        enb      n1       vdd      sky130_fd_pr__pfet_01v8      w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18                        $ passes the rising edge at ss_cold
 xnparkn1         n1       enb      vss      vss      sky130_fd_pr__nfet_01v8      w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58                        $ parks n1 low
 
 * ---------------------------------------------------------------------------

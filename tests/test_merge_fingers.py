@@ -73,6 +73,24 @@ def test_capacitor_fingers_become_copies_of_one():
     assert float(values["ad"]) == pytest.approx(2)
 
 
+def test_fingers_as_copies_keep_their_width():
+    merged = merge(FINGERS, copies=True)
+    values = fields(devices(merged)[0])
+    assert values["m"] == "2" and "nf" not in values
+    assert float(values["w"]) == pytest.approx(5)
+    assert float(values["ad"]) == pytest.approx((1 + 30) / 2)
+    assert float(values["as"]) == pytest.approx((3 + 10) / 2)
+
+
+def test_copies_flag_from_the_command_line(tmp_path, monkeypatch):
+    source = tmp_path / "cell.spice"
+    source.write_text("\n".join(FINGERS) + "\n")
+    target = tmp_path / "merged.spice"
+    monkeypatch.setattr(sys, "argv", ["merge_fingers.py", "--copies", str(source), str(target)])
+    main()
+    assert " m=2" in target.read_text()
+
+
 def test_garbled_or_incomplete_device_fails():
     with pytest.raises(ValueError):
         merge(["X0 d g s b sky130_fd_pr__nfet_01v8 ad=1 pd pd=2 as=3 ps=4 w=5 l=0.15"])
