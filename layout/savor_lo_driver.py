@@ -19,15 +19,15 @@ OUTPUT = Path("build/gds") / f"{CELL}.gds"
 # ----------------------------------------------------------------------------
 
 # inverter rows, local y from the vss rail's centre line
-RAIL_HALF     = 800
-N_TOP         = 3200
-N_BAR         = (3400, 3730)
-TRACK_Y       = [4150 + 500 * index for index in range(5)]
-P_BAR         = (6570, 6900)
-P_BOTTOM      = 7100
-VDD_Y         = 13550
+RAIL_HALF     = 1000
+N_TOP         = 3400
+N_BAR         = (3600, 3930)
+TRACK_Y       = [4350 + 500 * index for index in range(5)]
+P_BAR         = (6770, 7100)
+P_BOTTOM      = 7300
+VDD_Y         = 13950
 ROW_PITCH     = VDD_Y
-WELL_BOTTOM   = 6450
+WELL_BOTTOM   = 6650
 SLICE_GAP     = 1000
 AXIS_GAP      = 1200
 
@@ -407,7 +407,7 @@ front = [inverter("enable", 1, 500, 1000, "lo_en", "enb", n_lvt=False, pad="inne
          inverter("input", 1, 1500, 5250, "in", "a", p_lvt=True, p_length=350),
          inverter("stageb", 1, 1500, 5250, "a", "b", p_lvt=True, p_length=350),
          inverter("stagec", 2, 1000, 4000, "b", "c", p_lvt=True, p_length=350),
-         inverter("staged", 4, 1000, 5000, "c", "d")]
+         inverter("staged", 4, 1000, 4250, "c", "d", p_lvt=True, p_length=350)]
 width = sum(item.span + sum(item.reach()) for item in front) + SLICE_GAP * (len(front) - 1)
 front_end = place(rows[0], front, 1, -width // 2)
 

@@ -38,7 +38,7 @@ xpstageb         b        a        vdd      vdd      sky130_fd_pr__pfet_01v8_lvt
 xnstagec         c        b        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ last small-signal stage, drives the larger stage d
 xpstagec         c        b        vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58                         $ ratio 4 evens rise and fall
 xnstaged         d        c        vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                           $ drives both branches with their drawn wiring
-xpstaged         d        c        vdd      vdd      sky130_fd_pr__pfet_01v8      w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58                          $ ratio 5 sets the duty cycle
+xpstaged         d        c        vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=17 l=0.35 ad=4.93 as=4.93 pd=34.58 ps=34.58                        $ low Vt tracks the pull-down, holds the duty cycle at ss_cold
 
 * ---------------------------------------------------------------------------
 * Split with enable gating
