@@ -409,7 +409,7 @@ front = [inverter("enable", 1, 500, 1000, "lo_en", "enb", n_lvt=False, pad="inne
          inverter("stagec", 2, 1000, 4000, "b", "c", p_lvt=True, p_length=350),
          inverter("staged", 4, 1000, 4250, "c", "d", p_lvt=True, p_length=350)]
 width = sum(item.span + sum(item.reach()) for item in front) + SLICE_GAP * (len(front) - 1)
-front_end = place(rows[0], front, 1, -width // 2)
+place(rows[0], front, 1, -width // 2)
 
 # split, enable gating and the first latch
 left = [inverter("latch1_p1", 1, 500, 2000, "n1", "p1"),
@@ -442,8 +442,8 @@ for row, stages in CHAINS.items():
 # Risers between rows
 # ----------------------------------------------------------------------------
 
-reach = max(outer_end.values()) + 1200
-reach = max(reach, split_left + 1200, split_right + 1200)
+# the p1 and n1 lanes clear both rows they join, the p2 and n2 lanes lie outside
+reach = max(*outer_end.values(), split_left, split_right) + 1200
 lane = {"p1": -reach, "n1": reach}
 lane["p2"] = lane["p1"] - 1000
 lane["n2"] = lane["n1"] + 1000
@@ -646,11 +646,11 @@ def capacitor(x, y):
     box(CAPM, x, y, x + MIM_SIDE, y + MIM_SIDE)
     box(MET3, x - 140, y - 140, x + MIM_SIDE + 140, y + MIM_SIDE + 140)
     cuts = spread(x + 140, x + MIM_SIDE - 140, 200, 400)
-    rows_ = spread(y + 140, y + MIM_SIDE - 140, 200, 400)
+    lines = spread(y + 140, y + MIM_SIDE - 140, 200, 400)
     for cut_x in cuts:
-        for cut_y in rows_:
+        for cut_y in lines:
             box(VIA3, cut_x, cut_y, cut_x + 200, cut_y + 200)
-    box(MET4, cuts[0] - 65, rows_[0] - 65, cuts[-1] + 265, rows_[-1] + 265)
+    box(MET4, cuts[0] - 65, lines[0] - 65, cuts[-1] + 265, lines[-1] + 265)
 
 
 mim_bottom = MIM_TOP - MIM_SIDE
