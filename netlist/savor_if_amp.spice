@@ -14,13 +14,17 @@ xbiastail        pb       bias     vss      vss      sky130_fd_pr__nfet_01v8    
 xbiasload        pq       bias     vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ 1x, 20 uA into the load line
 xtaildiode       pb       pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                      $ tail line diode, low Vov for headroom
 xloaddiode       pq       pq       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ load line diode
+xfixsource       fl       pq       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ 1x, 20 uA into the fixed-load line
+xfixdiode        fl       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ same as the bias diode
 
 * input pair
 xtail            tail     pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 m=10 ad=1.74 as=1.74 pd=12.87 ps=12.87                 $ 10x, 400 uA tail
 xinputp          xp       inp      tail     tail     sky130_fd_pr__pfet_01v8_lvt  w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03                     $ own well, headroom at vcm 0.49 V
 xinputn          xn       inn      tail     tail     sky130_fd_pr__pfet_01v8_lvt  w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03
-xloadp           xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58                         $ 5x the CMFB diode, 200 uA
-xloadn           xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadp           xp       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=13 l=1 nf=2 ad=2.83 as=2.83 pd=20.37 ps=20.37                        $ 6.5x, 130 uA from the fixed-load line
+xloadn           xn       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=13 l=1 nf=2 ad=2.83 as=2.83 pd=20.37 ps=20.37
+xtrimp           xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58                             $ the CM loop's share, about 70 uA
+xtrimn           xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stage
 xoutputp         outp     xp       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=60 l=0.25 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03                    $ gm for the second pole
@@ -34,16 +38,27 @@ xrzeron          outn     zn       vss               sky130_fd_pr__res_high_po  
 xcmillerp        zp       xp                         sky130_fd_pr__cap_mim_m3_1   w=11.8 l=11.8                                                         $ 0.28 pF, sets the unity-gain frequency
 xcmillern        zn       xn                         sky130_fd_pr__cap_mim_m3_1   w=11.8 l=11.8
 
-* common-mode sense and error amplifier
+* common-mode sense
 xrsensep         sensep   sc       vss               sky130_fd_pr__res_high_po    w=0.35 l=39.3                                                         $ 40 kohm, light beside the 10 kohm load
 xrsensen         sensen   sc       vss               sky130_fd_pr__res_high_po    w=0.35 l=39.3
-xrcmdegen        tca      tcb      vss               sky130_fd_pr__res_high_po    w=0.35 l=9.09                                                         $ 10 kohm, sets the common-mode loop gain
-xcmtaila         tca      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                      $ 1x, 40 uA
-xcmtailb         tcb      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xcmreference     da       vcm      tca      tca      sky130_fd_pr__pfet_01v8_lvt  w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16                     $ same density as the input pair
-xcmsense         cmc      sc       tcb      tcb      sky130_fd_pr__pfet_01v8_lvt  w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcmdiodea        da       da       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.97 l=0.5 ad=0.571 as=0.571 pd=4.52 ps=4.52                        $ lvt, so its Vds sits near the first-stage loads
-xcmdiodeb        cmc      cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=1.97 l=0.5 ad=0.571 as=0.571 pd=4.52 ps=4.52                        $ 1.97 um trims the output CM offset
+xcsensep         sensep   sc                         sky130_fd_pr__cap_mim_m3_1   w=12 l=12                                                             $ 0.3 pF, bypasses the CM pair's gate capacitance
+xcsensen         sensen   sc                         sky130_fd_pr__cap_mim_m3_1   w=12 l=12
+
+* CM error amplifier. The five-transistor stage has a DC gain of about 35, which
+* divides the mismatch of the loads and mirrors that it corrects. Rz and the lag
+* capacitors bring its gain down to about 0.8 above 20 MHz, and the loop trims only
+* about a quarter of the first-stage load current, so the CM loop crosses near 100 MHz.
+xcmtaila         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                      $ two 1x units, 80 uA shared
+xcmtailb         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xcmreference     da       vcm      tcm      tcm      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45                       $ 48 um2, 2 mV sigma, near weak inversion
+xcmsense         cmc      sc       tcm      tcm      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45
+xcmdiode         da       da       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                       $ mirror load, 16 um2, Vgs near the trims'
+xcmmirror        cmc      da       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
+xrlag            cmc      lag      vss               sky130_fd_pr__res_high_po    w=0.35 l=1.85                                                         $ 2 kohm, sets the CM loop gain above 20 MHz
+xclaga           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57                                                       $ 4 x 1 pF, lag zero at 20 MHz
+xclagb           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
+xclagc           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
+xclagd           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 
 * Common-mode clamp. A 20 uA sink through two 30 kohm arms holds cs 0.3 V below the
 * output common mode, and the clamp trips when cs passes vcm. It sinks the outputs
@@ -56,6 +71,7 @@ xclampsense      vss      cs       tcl      tcl      sky130_fd_pr__pfet_01v8_lvt
 xclampreference  kc       vcm      tcl      tcl      sky130_fd_pr__pfet_01v8_lvt  w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 xclampleak       kc       bias     vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ about 5 uA dead zone
 xclampdiode      kc       kc       vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ clamp mirror diode
+xclampfix        fl       kc       vss      vss      sky130_fd_pr__nfet_01v8      w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ turns the fixed loads off while clamping
 xclampp          outp     kc       vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ 50x, 1.7 mA overpowers xsourcep
 xclampn          outn     kc       vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ 50x, 1.7 mA overpowers xsourcen
 
