@@ -79,7 +79,7 @@ layout: deps
 
 # Magic's netlists of the drawn blocks, with each MOS's fingers merged back
 # into one instance for simulation speed
-MERGED := savor_term_switch savor_mixer savor_buffer
+MERGED := savor_term_switch savor_mixer savor_buffer savor_if_amp
 
 extract: layout
 	@mkdir -p build/merged

@@ -23,8 +23,8 @@ xinputp          xp       inp      tail     tail     sky130_fd_pr__pfet_01v8_lvt
 xinputn          xn       inn      tail     tail     sky130_fd_pr__pfet_01v8_lvt  w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03
 xloadp           xp       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=13 l=1 nf=2 ad=2.83 as=2.83 pd=20.37 ps=20.37                        $ 6.5x, 130 uA from the fixed-load line
 xloadn           xn       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=13 l=1 nf=2 ad=2.83 as=2.83 pd=20.37 ps=20.37
-xtrimp           xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58                             $ the CM loop's share, about 70 uA
-xtrimn           xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtrimp           xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 nf=2 ad=0.653 as=0.653 pd=5.37 ps=5.37                      $ the CM loop's share, about 70 uA
+xtrimn           xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 nf=2 ad=0.653 as=0.653 pd=5.37 ps=5.37
 
 * output stage
 xoutputp         outp     xp       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=60 l=0.25 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03                    $ gm for the second pole
@@ -72,18 +72,9 @@ xclampreference  kc       vcm      tcl      tcl      sky130_fd_pr__pfet_01v8_lvt
 xclampleak       kc       bias     vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                               $ about 5 uA dead zone
 xclampdiode      kc       kc       vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ clamp mirror diode
 xclampfix        fl       kc       vss      vss      sky130_fd_pr__nfet_01v8      w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                             $ turns the fixed loads off while clamping
-xclampp          outp     kc       vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ 50x, 1.7 mA overpowers xsourcep
-xclampn          outn     kc       vss      vss      sky130_fd_pr__nfet_01v8      w=2 l=0.5 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ 50x, 1.7 mA overpowers xsourcen
+xclampp          outp     kc       vss      vss      sky130_fd_pr__nfet_01v8      w=4 l=0.5 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58                        $ 50x, 1.7 mA overpowers xsourcep
+xclampn          outn     kc       vss      vss      sky130_fd_pr__nfet_01v8      w=4 l=0.5 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58                        $ 50x, 1.7 mA overpowers xsourcen
 
-* estimated wire loads
-cw_outp        outp   vss  20f
-cw_outn        outn   vss  20f
-cw_xp          xp     vss  5f
-cw_xn          xn     vss  5f
-cw_inp         inp    vss  5f
-cw_inn         inn    vss  5f
-cw_tail        tail   vss  5f
-cw_pb          pb     vss  10f
 
 .ends savor_if_core
 
@@ -126,11 +117,6 @@ xnorng20         en0      g20      vss      vss      sky130_fd_pr__nfet_01v8    
 xinvp            en10     g20      vdd      vdd      sky130_fd_pr__pfet_01v8      w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                            $ inverter, 2x
 xinvn            en10     g20      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42                       $ minimum
 
-* estimated wire loads
-cw_sump        sump   vss  5f
-cw_sumn        sumn   vss  5f
-cw_en0         en0    vss  5f
-cw_en10        en10   vss  5f
 
 .ends savor_if_network
 
