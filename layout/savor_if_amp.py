@@ -395,8 +395,8 @@ class Resistor:
 class Mim:
     """cap_mim_m3_1 with its plates tabbed out on the channel side."""
 
-    def __init__(self, name, top, bottom, width, length=None):
-        self.name, self.top, self.bottom = name, top, bottom
+    def __init__(self, name, top, bottom, width, length=None, below=False):
+        self.name, self.top, self.bottom, self.below = name, top, bottom, below
         self.width, self.length = width, length or width
         self.span = self.width + 280
 
@@ -416,21 +416,29 @@ class Mim:
         self.top_plate = (cuts[0] - 65, rows[0] - 65, cuts[-1] + 265)
 
     def connect(self, far_y):
-        x0, y0, width = self.x0, self.y0, self.width
-        tab_y = y0 - 2000
+        x0, y0, width, length = self.x0, self.y0, self.width, self.length
         left, bottom, right = self.top_plate
+        if self.below:
+            tab_y = y0 + length + 2000
+            plate_edge = y0 + length - (bottom - y0)
+            start = y0 + length + 140
+        else:
+            tab_y = y0 - 2000
+            plate_edge = bottom
+            start = y0 - 140
         middle = snap((left + right) // 2)
         x = claim(self.top, left + 250, max(left + 250, min(right - 250, middle - 400)), tab_y,
                   far(self.top, tab_y), prefer=left + 250)
-        box(MET4, x - 250, tab_y - 250, max(x + 250, left + 300), bottom + 500)
+        reach = plate_edge - 500 if self.below else plate_edge + 500
+        box(MET4, x - 250, tab_y + 250 * (1 if self.below else -1), max(x + 250, left + 300), reach)
         via_array(3, x - 250, tab_y - 250, x + 250, tab_y + 250)
         riser(self.top, x, tab_y)
         edge = x0 + width + 140
         half = riser_width(self.bottom) // 2
-        x = claim(self.bottom, x + 800 + half, max(edge, x + 800 + half) + 1500, y0 - 140,
-                  far(self.bottom, y0), prefer=edge - half)
-        box(MET3, min(x - half, edge - 500), tab_y, x + half, y0)
-        riser(self.bottom, x, y0 - 140)
+        x = claim(self.bottom, x + 800 + half, max(edge, x + 800 + half) + 1500, start,
+                  far(self.bottom, start), prefer=edge - half)
+        box(MET3, min(x - half, edge - 500), tab_y, x + half, y0 + (length if self.below else 0))
+        riser(self.bottom, x, start)
 
 
 # ----------------------------------------------------------------------------
@@ -468,8 +476,8 @@ NFETS = [
     Mos("short20p", "n", 150, 5000, alternate("xnet_ap2", "outn", 2), ["xnet_en10"] * 2),
     Mos("clampp", "n", 500, 4000, alternate("vss", "outp", 25), [KC] * 25),
     Mos("outputp", "n", 250, 10000, alternate("vss", "outp", 6), [XP] * 6, lvt=True),
-    Mos("trims", "n", 500, 1500, trim_columns, trim_gates, lvt=True),
-    Mos("loads", "n", 1000, 6500, load_columns, load_gates),
+    Mos("trims", "n", 500, 2500, trim_columns, trim_gates, lvt=True),
+    Mos("loads", "n", 1000, 5500, load_columns, load_gates),
     Mos("cm_mirror", "n", 2000, 4000, mirror_columns, mirror_gates, lvt=True),
     Mos("bias", "n", 1000, 2000, ["bias", "vss", PB, "vss", PQ], ["bias"] * 4),
     Mos("clamp_sink", "n", 1000, 2000, [CS, "vss"], ["bias"]),
@@ -493,7 +501,7 @@ RESISTORS = [
     Resistor("zerop", "outp", "xcore_zp", 5730, 4010),
     Resistor("sensep", "outp", SC, 350, 39300),
     Resistor("clampp", "outp", CS, 350, 29230),
-    Resistor("lag", CMC, "xcore_lag", 350, 1850),
+    Resistor("lag", CMC, "xcore_lag", 350, 740),
     Resistor("clampn", "outn", CS, 350, 29230),
     Resistor("sensen", "outn", SC, 350, 39300),
     Resistor("zeron", "outn", "xcore_zn", 5730, 4010),
@@ -512,6 +520,10 @@ MIMS = [
     Mim("lagb", "xcore_lag", "vss", 22570),
     Mim("lagc", "xcore_lag", "vss", 22570),
     Mim("lagd", "xcore_lag", "vss", 22570),
+    Mim("lage", "xcore_lag", "vss", 22570, below=True),
+    Mim("lagf", "xcore_lag", "vss", 22570, below=True),
+    Mim("lagg", "xcore_lag", "vss", 22570, below=True),
+    Mim("lagh", "xcore_lag", "vss", 22570, below=True),
     Mim("sensen", "outn", SC, 12000),
     Mim("millern", "xcore_zn", XN, 11800),
     Mim("feedn", "sumn", "outp", 5000),
@@ -596,10 +608,20 @@ for part in RESISTORS:
 
 RAIL_HIGH = (PFET_Y + TAP_OFFSET, PFET_Y + TAP_OFFSET + RAIL_HEIGHT)
 MIM_Y = RAIL_HIGH[1] + MIM_GAP + 2000
-mim_length = sum(part.span + 4000 for part in MIMS)
+UPPER = [part for part in MIMS if not part.below]
+LOWER = [part for part in MIMS if part.below]
+mim_length = sum(part.span + 4000 for part in UPPER)
 x = (length - mim_length) // 2
-for part in MIMS:
+for part in UPPER:
     part.place(x + 2000, MIM_Y)
+    part.draw()
+    x += part.span + 4000
+res_bottom = min(part.y0 - part.length for part in RESISTORS) - 2080
+LOWER_Y = res_bottom - 4500 - 2000 - 22570
+mim_length = sum(part.span + 4000 for part in LOWER)
+x = (length - mim_length) // 2
+for part in LOWER:
+    part.place(x + 2000, LOWER_Y)
     part.draw()
     x += part.span + 4000
 
@@ -614,7 +636,7 @@ for mos in PFETS:
 for part in RESISTORS:
     part.connect(CH1)
 for part in MIMS:
-    part.connect(CH0)
+    part.connect(CH1 if part.below else CH0)
 
 # nfet rail up to the vss track
 rail_x = claim("vss", 0, length, (RAIL_LOW[0] + RAIL_LOW[1]) // 2, far("vss", 0), prefer=length // 2)

@@ -21,10 +21,10 @@ xfixdiode        fl       fl       vss      vss      sky130_fd_pr__nfet_01v8    
 xtail            tail     pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 m=10 ad=1.74 as=1.74 pd=12.87 ps=12.87                 $ 10x, 400 uA tail
 xinputp          xp       inp      tail     tail     sky130_fd_pr__pfet_01v8_lvt  w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03                     $ own well, headroom at vcm 0.49 V
 xinputn          xn       inn      tail     tail     sky130_fd_pr__pfet_01v8_lvt  w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03
-xloadp           xp       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=13 l=1 nf=2 ad=2.83 as=2.83 pd=20.37 ps=20.37                        $ 6.5x, 130 uA from the fixed-load line
-xloadn           xn       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=13 l=1 nf=2 ad=2.83 as=2.83 pd=20.37 ps=20.37
-xtrimp           xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 nf=2 ad=0.653 as=0.653 pd=5.37 ps=5.37                      $ the CM loop's share, about 70 uA
-xtrimn           xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=3 l=0.5 nf=2 ad=0.653 as=0.653 pd=5.37 ps=5.37
+xloadp           xp       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=11 l=1 nf=2 ad=2.39 as=2.39 pd=17.37 ps=17.37                        $ 5.5x, 110 uA from the fixed-load line
+xloadn           xn       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=11 l=1 nf=2 ad=2.39 as=2.39 pd=17.37 ps=17.37
+xtrimp           xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.33 ps=8.33                        $ the CM loop's share, about 90 uA
+xtrimn           xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.33 ps=8.33
 
 * output stage
 xoutputp         outp     xp       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=60 l=0.25 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03                    $ gm for the second pole
@@ -46,19 +46,23 @@ xcsensen         sensen   sc                         sky130_fd_pr__cap_mim_m3_1 
 
 * CM error amplifier. The five-transistor stage has a DC gain of about 35, which
 * divides the mismatch of the loads and mirrors that it corrects. Rz and the lag
-* capacitors bring its gain down to about 0.8 above 20 MHz, and the loop trims only
-* about a quarter of the first-stage load current, so the CM loop crosses near 100 MHz.
+* capacitors bring its gain down to about 0.35 above 23 MHz, so the CM loop crosses
+* near 100 MHz although it trims 40 % of the first-stage load current.
 xcmtaila         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                      $ two 1x units, 80 uA shared
 xcmtailb         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xcmreference     da       vcm      tcm      tcm      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45                       $ 48 um2, 2 mV sigma, near weak inversion
 xcmsense         cmc      sc       tcm      tcm      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45
 xcmdiode         da       da       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                       $ mirror load, 16 um2, Vgs near the trims'
 xcmmirror        cmc      da       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xrlag            cmc      lag      vss               sky130_fd_pr__res_high_po    w=0.35 l=1.85                                                         $ 2 kohm, sets the CM loop gain above 20 MHz
-xclaga           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57                                                       $ 4 x 1 pF, lag zero at 20 MHz
+xrlag            cmc      lag      vss               sky130_fd_pr__res_high_po    w=0.35 l=0.74                                                         $ 850 ohm, sets the CM loop gain above the lag zero
+xclaga           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57                                                       $ 8 x 1 pF, lag zero at 23 MHz
 xclagb           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 xclagc           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 xclagd           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
+xclage           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
+xclagf           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
+xclagg           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
+xclagh           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 
 * Common-mode clamp. A 20 uA sink through two 30 kohm arms holds cs 0.3 V below the
 * output common mode, and the clamp trips when cs passes vcm. It sinks the outputs
