@@ -286,7 +286,7 @@ class Mos:
         if unused:
             raise ValueError(f"{self.name}: gate without a bar")
 
-    def connect(self, far_y):
+    def connect(self):
         """Claim risers for every inner net and gate pad of the device."""
         self.bar_cuts, self.riser_x = {}, {}
         for net, (x, y) in self.pads.items():
@@ -378,7 +378,7 @@ class Resistor:
         for span in self.heads.values():
             box(MET1, x + 50, span[0], x + w - 50, span[1])
 
-    def connect(self, far_y):
+    def connect(self):
         """Each head reaches its riser on a met2 tab."""
         centre = snap(self.x0 + self.width // 2)
         for end, net in (("top", self.top), ("bottom", self.bottom)):
@@ -415,7 +415,7 @@ class Mim:
         box(MET4, cuts[0] - 65, rows[0] - 65, cuts[-1] + 265, rows[-1] + 265)
         self.top_plate = (cuts[0] - 65, rows[0] - 65, cuts[-1] + 265)
 
-    def connect(self, far_y):
+    def connect(self):
         x0, y0, width, length = self.x0, self.y0, self.width, self.length
         left, bottom, right = self.top_plate
         if self.below:
@@ -427,17 +427,19 @@ class Mim:
             plate_edge = bottom
             start = y0 - 140
         middle = snap((left + right) // 2)
-        x = claim(self.top, left + 250, max(left + 250, min(right - 250, middle - 400)), tab_y,
+        x = claim(self.top, left - 1250, max(left + 250, min(right - 250, middle - 400)), tab_y,
                   far(self.top, tab_y), prefer=left + 250)
         reach = plate_edge - 500 if self.below else plate_edge + 500
-        box(MET4, x - 250, tab_y + 250 * (1 if self.below else -1), max(x + 250, left + 300), reach)
+        box(MET4, min(x - 250, left), tab_y + 250 * (1 if self.below else -1), max(x + 250, left + 300), reach)
         via_array(3, x - 250, tab_y - 250, x + 250, tab_y + 250)
         riser(self.top, x, tab_y)
+        top_x = x
         edge = x0 + width + 140
         half = riser_width(self.bottom) // 2
         x = claim(self.bottom, x + 800 + half, max(edge, x + 800 + half) + 1500, start,
                   far(self.bottom, start), prefer=edge - half)
-        box(MET3, min(x - half, edge - 500), tab_y, x + half, y0 + (length if self.below else 0))
+        start_x = max(min(x - half, edge - 500), top_x + 550)
+        box(MET3, start_x, tab_y, x + half, y0 + (length if self.below else 0))
         riser(self.bottom, x, start)
 
 
@@ -629,14 +631,8 @@ for part in LOWER:
 # Risers and tracks
 # ----------------------------------------------------------------------------
 
-for mos in NFETS:
-    mos.connect(CH1)
-for mos in PFETS:
-    mos.connect(CH0)
-for part in RESISTORS:
-    part.connect(CH1)
-for part in MIMS:
-    part.connect(CH1 if part.below else CH0)
+for part in NFETS + PFETS + RESISTORS + MIMS:
+    part.connect()
 
 # nfet rail up to the vss track
 rail_x = claim("vss", 0, length, (RAIL_LOW[0] + RAIL_LOW[1]) // 2, far("vss", 0), prefer=length // 2)
