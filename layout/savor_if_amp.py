@@ -137,22 +137,19 @@ def riser_width(net):
 
 def claim(net, low, high, y0, y1, prefer=None):
     """A free riser position between low and high for a met3 line from y0 to y1."""
-    width = riser_width(net)
+    half = riser_width(net) // 2
     y0, y1 = sorted((y0, y1))
     centre = (low + high) // 2 if prefer is None else prefer
-    step = 100
-    for offset in range(0, 400000, step):
+    for offset in range(0, high - low + abs(centre - low) + 100, 100):
         for x in (centre - offset, centre + offset):
             x -= x % 5
-            if x - width // 2 < low - width // 2 or x + width // 2 > high + width // 2:
+            if x < low or x > high:
                 continue
-            if all(x + width // 2 + RISER_SPACE <= other[0] or x - width // 2 - RISER_SPACE >= other[1]
+            if all(x + half + RISER_SPACE <= other[0] or x - half - RISER_SPACE >= other[1]
                    or y1 + RISER_SPACE <= other[2] or y0 - RISER_SPACE >= other[3]
                    for other in risers):
-                risers.append((x - width // 2, x + width // 2, y0, y1, net))
+                risers.append((x - half, x + half, y0, y1, net))
                 return x
-        if centre - offset < low and centre + offset > high:
-            break
     raise ValueError(f"no riser room for {net} between {low} and {high}")
 
 
@@ -503,7 +500,7 @@ RESISTORS = [
     Resistor("zerop", "outp", "xcore_zp", 5730, 4010),
     Resistor("sensep", "outp", SC, 350, 39300),
     Resistor("clampp", "outp", CS, 350, 29230),
-    Resistor("lag", CMC, "xcore_lag", 350, 740),
+    Resistor("lag", CMC, "xcore_lag", 690, 1250),
     Resistor("clampn", "outn", CS, 350, 29230),
     Resistor("sensen", "outn", SC, 350, 39300),
     Resistor("zeron", "outn", "xcore_zn", 5730, 4010),

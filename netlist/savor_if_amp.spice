@@ -46,7 +46,7 @@ xcsensen         sensen   sc                         sky130_fd_pr__cap_mim_m3_1 
 
 * CM error amplifier. The five-transistor stage has a DC gain of about 35, which
 * divides the mismatch of the loads and mirrors that it corrects. Rz and the lag
-* capacitors bring its gain down to about 0.35 above 23 MHz, so the CM loop crosses
+* capacitors bring its gain down to about 0.45 above 18 MHz, so the CM loop crosses
 * near 100 MHz although it trims 40 % of the first-stage load current.
 xcmtaila         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                      $ two 1x units, 80 uA shared
 xcmtailb         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
@@ -54,8 +54,8 @@ xcmreference     da       vcm      tcm      tcm      sky130_fd_pr__pfet_01v8_lvt
 xcmsense         cmc      sc       tcm      tcm      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45
 xcmdiode         da       da       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                       $ mirror load, 16 um2, Vgs near the trims'
 xcmmirror        cmc      da       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
-xrlag            cmc      lag      vss               sky130_fd_pr__res_high_po    w=0.35 l=0.74                                                         $ 850 ohm, sets the CM loop gain above the lag zero
-xclaga           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57                                                       $ 8 x 1 pF, lag zero at 23 MHz
+xrlag            cmc      lag      vss               sky130_fd_pr__res_high_po    w=0.69 l=1.25                                                         $ 1.1 kohm, sets the CM loop gain above the lag zero
+xclaga           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57                                                       $ 8 x 1 pF, lag zero at 18 MHz
 xclagb           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 xclagc           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
 xclagd           lag      vss                        sky130_fd_pr__cap_mim_m3_1   w=22.57 l=22.57
