@@ -80,7 +80,7 @@ layout: deps
 # Magic's netlists of the drawn blocks, with each MOS's fingers merged back
 # into one instance for simulation speed. The LO driver's narrow fingers are
 # kept as copies of one finger, whose model bin is the right one.
-MERGED := savor_term_switch savor_mixer savor_buffer savor_lo_driver
+MERGED := savor_term_switch savor_mixer savor_buffer savor_lo_driver savor_if_amp
 COPIES := savor_lo_driver
 
 extract: layout
