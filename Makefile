@@ -183,6 +183,8 @@ CURRENTS := build/currents
 currents: extract
 	signoff sim signoff/savor_buffer.toml buffer_currents --corner ff_hot --samples 0 --out $(CURRENTS)/savor_buffer
 	signoff sim signoff/savor_bias.toml bias_currents --corner ff_hot --samples 0 --out $(CURRENTS)/savor_bias
+	signoff sim signoff/savor_lo_driver.toml lo_driver --corner ff_hot --samples 0 --out $(CURRENTS)/savor_lo_driver
+	signoff sim signoff/savor_if_amp.toml if_amp_cm --corner ff_hot --samples 0 --out $(CURRENTS)/savor_if_amp
 	signoff sim $(CONFIG) termination --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(CURRENTS)/savor_term_switch
 	$(PYTHON) layout/current_table.py --rst doc/current_table.rst $(CURRENTS)
 

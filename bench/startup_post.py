@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from savor import read_wrdata  # noqa: E402
-from savor.alive import final_value, relative_window, window_misses  # noqa: E402
+from savor.alive import IF_CM_WINDOW_V, final_value, relative_window, window_misses  # noqa: E402
 from savor.settle import settle_time  # noqa: E402
 
 # case: file, time of the event that settling is counted from
@@ -30,7 +30,6 @@ BIAS_GATES_V = {"tt":         (0.770, 0.872),
 BIAS_FRACTION  = 0.25
 VCM_FRACTION   = 0.02
 VCM_RATIO      = 0.3
-IF_CM_WINDOW_V = 0.030
 
 
 def case_signals(run):

@@ -10,17 +10,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 from savor import read_wrdata  # noqa: E402
-from savor.alive import LO_SWING_MIN_V, lo_swing, window_misses  # noqa: E402
+from savor.alive import IF_CM_WINDOW_V, LO_SWING_MIN_V, lo_swing, window_misses  # noqa: E402
 from savor.rejection import tone_gains_db  # noqa: E402
 
 TONES_HZ = (1e6, 2e6, 5e6, 10e6, 20e6)
 WINDOW = (0.2e-6, 1.2e-6)
 LO_HZ = 1.0e9
-
-# This bench runs on mismatch seeds, where the CMFB's own offset moves the IF
-# common mode up to 0.18 V from vcm. An amplifier stuck at a rail sits 0.49 V
-# or more away, so the window is wider than the start-up check's.
-IF_CM_WINDOW_V = 0.25
 
 
 def supply_figures(run):

@@ -32,9 +32,16 @@ RUNS             = "build/currents"
 
 # branch currents of each block: configuration, bench and the log it prints to
 SOURCES = {
-    "savor_buffer": ("signoff/savor_buffer.toml", "buffer_currents", "command.log"),
-    "savor_bias":   ("signoff/savor_bias.toml",   "bias_currents",   "run.log"),
+    "savor_buffer":    ("signoff/savor_buffer.toml",    "buffer_currents", "command.log"),
+    "savor_bias":      ("signoff/savor_bias.toml",      "bias_currents",   "run.log"),
+    "savor_lo_driver": ("signoff/savor_lo_driver.toml", "lo_driver",       "command.log"),
+    "savor_if_amp":    ("signoff/savor_if_amp.toml",    "if_amp_cm",       "run.log"),
 }
+
+# The LO driver's bench runs the LO at 0 dBm, and its termination's RF current
+# is held at the top of the LO range.
+LO_BENCH_DBM = 0.0
+LO_TOP_DBM   = 3.0
 SWITCH_BLOCK     = "savor_term_switch"
 BLOCK_COMMAND    = "signoff sim {config} {bench} --corner ff_hot --samples 0 --out {run}"
 SWITCH_COMMAND   = ("signoff sim signoff/savor.toml termination --corner tt,ss_cold,ff_hot "
@@ -189,6 +196,7 @@ def main():
     for block, (config, bench, log_name) in SOURCES.items():
         currents[block] = read_currents(runs / block, bench, log_name)
         sources.append(BLOCK_COMMAND.format(config=config, bench=bench, run=runs / block))
+    currents["savor_lo_driver"]["termination_rms"] *= 10 ** ((LO_TOP_DBM - LO_BENCH_DBM) / 20)
     ohm = read_switch_ohm(runs / SWITCH_BLOCK)
     currents[SWITCH_BLOCK] = {"switch_rms": switch_rms_ma(ohm)}
     sources.append(SWITCH_COMMAND.format(run=runs / SWITCH_BLOCK))
@@ -198,6 +206,8 @@ def main():
         print(f"from: {source}")
     print(f"switch on at {TOP_INCIDENT_DBM:+.0f} dBm incident, {ohm:.1f} ohm, "
           f"{currents[SWITCH_BLOCK]['switch_rms']:.2f} mA rms")
+    print(f"LO termination at {LO_TOP_DBM:+.0f} dBm, "
+          f"{currents['savor_lo_driver']['termination_rms']:.2f} mA rms")
     print(f"{'block':<19}{'path':<38}{'layer':<14}{'mA':>8}{'cuts or width':>18}"
           f"{'limit mA':>10}{'used':>7}")
     for row in rows:

@@ -208,10 +208,12 @@ def test_supply_stuck_if_or_stopped_lo_missed(case, missed):
     assert supply_figures(supply_run(**case))[2] == missed
 
 
-@pytest.mark.parametrize("if_cm", [0.54 - 0.18, 0.54 + 0.18])
-def test_supply_mismatch_offset_is_alive(if_cm):
+@pytest.mark.parametrize("if_cm, missed", [(0.54 - 0.025, []), (0.54 + 0.025, []),
+                                            (0.54 - 0.035, ["if_cm_offset_v"]),
+                                            (0.54 + 0.035, ["if_cm_offset_v"])])
+def test_supply_mismatch_offset_window(if_cm, missed):
     from supply_post import supply_figures
-    assert supply_figures(supply_run(if_cm=if_cm))[2] == []
+    assert supply_figures(supply_run(if_cm=if_cm))[2] == missed
 
 
 def test_supply_flat_zero_fails(tmp_path, monkeypatch, capsys):

@@ -182,11 +182,15 @@ def test_switch_run_missing_fails(tmp_path):
 
 def test_drawn_paths_name_bench_roles_and_geometry():
     from buffer_currents import ROLES
+    from if_amp_cm_post import ROLES as IF_ROLES
+    from lo_driver import STAGES as LO_ROLES
 
     known = {"savor_buffer": {f"{role}{suffix}" for role in ROLES for suffix in ("", "_unit")}
              | {"supply"},
              "savor_term_switch": {"switch_rms"},
-             "savor_bias": {"supply", "return", "ibuf", "iif"}}
+             "savor_bias": {"supply", "return", "ibuf", "iif"},
+             "savor_lo_driver": set(LO_ROLES) | {"pass", "supply", "termination_rms"},
+             "savor_if_amp": set(IF_ROLES) | {"supply"}}
     paths = current_table.drawn_paths()
     assert {path["block"] for path in paths} == set(known)
     for path in paths:

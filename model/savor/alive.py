@@ -9,6 +9,10 @@ from savor.phasor import tone_phasor
 # fundamental at each mixer gate below which the ring no longer switches
 LO_SWING_MIN_V = 0.9
 
+# IF common mode about vcm, on every mismatch seed; a rail-stuck amplifier
+# sits 0.49 V or more away
+IF_CM_WINDOW_V = 0.030
+
 
 def final_value(time, signal, span):
     """Mean of the signal over the last span seconds of the record."""
