@@ -39,8 +39,8 @@ ROLES = {
     "inputn":  ("sumn",       {"xcore_xn", "xcore_tail"}),
     "loadp":   ("xcore_fl",   {"xcore_xp", "vss"}),
     "loadn":   ("xcore_fl",   {"xcore_xn", "vss"}),
-    "trimp":   ("xcore_cmc",  {"xcore_xp", "vss"}),
-    "trimn":   ("xcore_cmc",  {"xcore_xn", "vss"}),
+    "steerp":  ("xcore_cmc",  {"xcore_xp", "vss"}),
+    "steern":  ("xcore_cmc",  {"xcore_xn", "vss"}),
     "cmtail":  ("xcore_pb",   {"xcore_tcm", "vdd"}),
 }
 

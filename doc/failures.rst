@@ -13,8 +13,10 @@ where the note says so. Notes 27 to 37 were met while drawing the core, and
 each says whether its figures come from the extracted layout or the
 schematic. Notes 38 to 48 were met while building the control logic, the
 model, the calibration across the band and the noise estimate, and notes 49
-on while centring the bridge, redrawing the buffer for its currents and
-hardening the checks. Each says where its figures come from.
+to 55 while centring the bridge, redrawing the buffer for its currents and
+hardening the checks. Notes 56 on were met while giving the LO driver its own
+supply and drawing the LO driver, the IF amplifier and the bias block. Each
+says where its figures come from.
 
 1. Buffer stack headroom
 ------------------------
@@ -580,3 +582,155 @@ and lo_vss, and the leakage bench puts vdd, lo_vdd, vss and lo_vss each
 behind 1 nH and 0.5 ohm: -64.18, -67.30 and -64.23 dBm (``signoff sim
 signoff/savor.toml leakage --corner tt,ss_cold,ff_hot``, extracted core,
 schematic LO driver, IF amplifier and bias block).
+
+57. Split skew of the drawn LO driver at ss_cold
+------------------------------------------------
+
+The first extracted LO driver read 19 ps of lop/lon skew at ss_cold
+against 2.8 ps on the schematic, with lop high 58.8 % of the period and lon
+36.6 %. The drawn wiring put 12 to 19 fF on p1, n1, p2 and n2, where the
+estimates had 3 to 5 fF, so stage d and the pass gate no longer pulled n1
+above 1.34 V within a period, and the regular-Vt split pull-up made p1 rise
+35 ps late against n1's fall. Stage c (n 2, p 8 um), stage d (n 4 um), the
+split (n 3, p 13.44 um) and the pass gate (n 3.76, p 12.8 um) were resized on
+the merged extraction.
+
+58. Duty cycle of the drawn LO driver at ss_cold
+------------------------------------------------
+
+After that resize lop was high 54.7 % and lon 45.9 % of the period at
+ss_cold, and still drifting at 100 ns, because the regular-Vt pull-up of
+stage d weakens against its low-Vt pull-down at -40 C. That pull-up is now a
+pfet_01v8_lvt (w 17, l 0.35 um), which tracks the pull-down. The duty is
+within 50 +- 2 % at the three corners at 0 dBm and the skew 1.2 to 2.3 ps
+(lo_driver bench, extracted).
+
+59. Merged fingers outside their model bin
+------------------------------------------
+
+The LO driver's merged netlist stopped at tt with "Pclm = -0.266 is not
+positive" in bin 24 of nfet_01v8_lvt, for w=4.5 nf=4. Each 1.125 um finger
+alone simulates, and so does the schematic's single w=4.5 device, so ngspice
+picked the bin from the total width and evaluated it at the finger width.
+layout/merge_fingers.py --copies writes such fingers as m copies of one
+finger, and make extract uses it for the LO driver. A MOS capacitor (drain on
+source) is always written as copies, since its 240 fingers merged to
+w=3360 um, which no bin takes. The other merged netlists still use nf
+(signoff/pending).
+
+60. Junction area with a scale suffix
+-------------------------------------
+
+Magic wrote the decoupling array's shared vss junction on one finger as
+``as=1.03719k``, which layout/merge_fingers.py could not read. It now reads
+SPICE scale suffixes.
+
+61. Wide-metal spacing in the LO termination return
+---------------------------------------------------
+
+The eight 5.63 um termination heads, joined only by a 1 um ring, gave 14
+met1.3a errors in Magic, because the ring between the heads counts as narrow
+metal attached to wide metal. One bar at least 3 um tall under all the heads
+cleared it.
+
+62. Overlapping via fields on a supply spine
+--------------------------------------------
+
+Two via1 arrays on different grids met where a decoupling rail and a row
+rail land on the same spine of the LO driver, and the merged cuts failed
+KLayout's via.1a_b (36 cuts), and later via.2 spacing where the termination
+bar met a decoupling rail. A rail that meets another on the spine now uses
+that one's cuts.
+
+63. High-gain CM error amplifier past a GHz
+-------------------------------------------
+
+A five-transistor CM error amplifier with a DC gain of 35, driving all
+first-stage loads, gave the IF amplifier a CM margin of -40 deg at tt. The
+loop gain at high frequency is now set by a resistor and 8 pF from cmc to
+vss (a lag zero near 18 MHz), and the loop steers only part of the load
+current.
+
+64. CM pair gate capacitance on the sense node
+----------------------------------------------
+
+The 48 um2 CM sense pair put a pole near 40 MHz on the 20 kohm sense node
+and took about 60 deg from the CM loop. A 0.3 pF MIM across each sense
+resistor bypasses it.
+
+65. Diode-loaded CM pair
+------------------------
+
+With diode loads and current sinks the one output used gave gm/2 over the
+diode's gm, a gain of about 3, and the sinks left no headroom. The CM pair
+now has a mirror load.
+
+66. Standard-Vt CM pair out of headroom
+---------------------------------------
+
+pfet_01v8 matches 2.4 times better than the lvt device but needed 1.1 to
+1.2 V of Vgs at vcm 0.54 V and pushed the CM tail into triode. The pair
+stays lvt, with 48 um2 a side for about 2 mV of sigma.
+
+67. Fixed first-stage loads latched the IF amplifier at ss_cold
+---------------------------------------------------------------
+
+With most of the load current fixed from the bias line, the clamp held
+the outputs high at ss_cold and the input pair could not out-pull the fixed
+loads. A clamp-driven nfet turns the fixed-load line off while clamping.
+
+68. CM steering out of range on an extracted seed
+-------------------------------------------------
+
+At ss_cold seed 3 the extracted amplifier's output common mode sat 0.11 V
+from vcm. The tail runs about 300 uA at ss_cold, and 2 x 148 uA of fixed
+loads left the CM-steered loads at zero current. The fixed loads are now
+110 uA a side.
+
+69. CM sense device in triode at ff_hot
+---------------------------------------
+
+With 98 uA in 3 um CM-steered loads, cmc rose to 0.86 V and left the sense
+pfet 0.22 V of Vds, so the CM gain fell to about 5 and the offset reached
+21 mV. The steered loads are now 5 um wide, which puts cmc at 0.73 V.
+
+70. Extracted wiring cost the CM loop 4 to 5 deg
+------------------------------------------------
+
+About 190 fF on each output and 110 fF on the sense node brought the
+extracted IF amplifier's CM margin to 43 deg at ff_hot. The lag resistor went
+from 0.35 x 0.74 um to 0.69 x 1.25 um (1.1 kohm), which gives at least
+49.6 deg on the extracted amplifier alone.
+
+71. Tap strips crossing at corners
+----------------------------------
+
+The top p-tap strip of each bias divider was drawn over the two vertical
+strips, and the core resistor's side taps overlapped its bottom strip, so
+the licons and mcons of both strips landed on one another and gave odd cuts
+and spacing errors in both DRC decks. The strips now abut, so each keeps its
+own cuts.
+
+72. Thin n-well at the bias block's n-tap
+-----------------------------------------
+
+The n-tap started 2.3 um left of the pfet well, so its own well and the
+devices' well left a sliver narrower than 0.84 um. The n-tap now starts at
+the well's device edge.
+
+73. Two drain vias merged in a shared bar
+-----------------------------------------
+
+The bias block's pfet diode drain strip and a core source drain strip both
+landed in the pb bar 40 nm apart, and their via1 cuts merged into one cut
+longer than 0.15 um. The pfet row is shifted by 1.6 um, which keeps its pb
+column 1.6 um from every nfet pb column.
+
+74. Merged fingers moved the bias currents
+------------------------------------------
+
+layout/merge_fingers.py on the extracted bias block wrote w=100 nf=10 in
+place of ten w=10 fingers, which moved the outputs from 13.27 to 13.49 uA at
+ss_cold and from 28.84 to 28.60 uA at ff_hot (the bin effect of note 59).
+The receiver takes the bias block's extraction as Magic writes it, which is
+what the block's own rows are signed off on, at 99 devices.

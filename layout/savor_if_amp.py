@@ -451,7 +451,7 @@ KC, CS, TCL = "xcore_kc", "xcore_cs", "xcore_tcl"
 pair_columns, pair_gates = interleaved(XP, XN, TAIL, "sump", "sumn", 3)
 cm_columns, cm_gates = interleaved(DA, CMC, TCM, "vcm", SC, 2)
 clamp_columns, clamp_gates = interleaved("vss", KC, TCL, CS, "vcm", 1)
-trim_columns, trim_gates = interleaved(XP, XN, "vss", CMC, CMC, 1)
+steer_columns, steer_gates = interleaved(XP, XN, "vss", CMC, CMC, 1)
 load_columns, load_gates = interleaved(XP, XN, "vss", FL, FL, 1)
 mirror_columns, mirror_gates = interleaved(DA, CMC, "vss", DA, DA, 1)
 
@@ -475,7 +475,7 @@ NFETS = [
     Mos("short20p", "n", 150, 5000, alternate("xnet_ap2", "outn", 2), ["xnet_en10"] * 2),
     Mos("clampp", "n", 500, 4000, alternate("vss", "outp", 25), [KC] * 25),
     Mos("outputp", "n", 250, 10000, alternate("vss", "outp", 6), [XP] * 6, lvt=True),
-    Mos("trims", "n", 500, 2500, trim_columns, trim_gates, lvt=True),
+    Mos("steered", "n", 500, 2500, steer_columns, steer_gates, lvt=True),
     Mos("loads", "n", 1000, 5500, load_columns, load_gates),
     Mos("cm_mirror", "n", 2000, 4000, mirror_columns, mirror_gates, lvt=True),
     Mos("bias", "n", 1000, 2000, ["bias", "vss", PB, "vss", PQ], ["bias"] * 4),
@@ -693,8 +693,8 @@ FINGER_ROLES = {
     "pair":     {"sump": "inputp", "sumn": "inputn"},
     "cm_tails": {PB: "cmtail"},
 }
-# the loads and trims share their vss columns, and the trims their drains
-SHARED_ROLES = {"loads": {XP: "loadp", XN: "loadn"}, "trims": {XP: "trimp", XN: "trimn"}}
+# the fixed and steered loads share their vss columns, and the steered loads their drains
+SHARED_ROLES = {"loads": {XP: "loadp", XN: "loadn"}, "steered": {XP: "steerp", XN: "steern"}}
 
 
 def column_roles(mos, index):

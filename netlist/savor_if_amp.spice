@@ -23,8 +23,8 @@ xinputp          xp       inp      tail     tail     sky130_fd_pr__pfet_01v8_lvt
 xinputn          xn       inn      tail     tail     sky130_fd_pr__pfet_01v8_lvt  w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03
 xloadp           xp       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=11 l=1 nf=2 ad=2.39 as=2.39 pd=17.37 ps=17.37                        $ 5.5x, 110 uA from the fixed-load line
 xloadn           xn       fl       vss      vss      sky130_fd_pr__nfet_01v8      w=11 l=1 nf=2 ad=2.39 as=2.39 pd=17.37 ps=17.37
-xtrimp           xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.33 ps=8.33                        $ the CM loop's share, about 90 uA
-xtrimn           xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.33 ps=8.33
+xsteerp          xp       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.33 ps=8.33                        $ the CM loop's share, about 90 uA
+xsteern          xn       cmc      vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2 ad=1.09 as=1.09 pd=8.33 ps=8.33
 
 * output stage
 xoutputp         outp     xp       vss      vss      sky130_fd_pr__nfet_01v8_lvt  w=60 l=0.25 nf=6 ad=10.2 as=10.2 pd=72.03 ps=72.03                    $ gm for the second pole
@@ -47,7 +47,7 @@ xcsensen         sensen   sc                         sky130_fd_pr__cap_mim_m3_1 
 * CM error amplifier. The five-transistor stage has a DC gain of about 35, which
 * divides the mismatch of the loads and mirrors that it corrects. Rz and the lag
 * capacitors bring its gain down to about 0.45 above 18 MHz, so the CM loop crosses
-* near 100 MHz although it trims 40 % of the first-stage load current.
+* near 100 MHz although it steers 40 % of the first-stage load current.
 xcmtaila         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87                      $ two 1x units, 80 uA shared
 xcmtailb         tcm      pb       vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xcmreference     da       vcm      tcm      tcm      sky130_fd_pr__pfet_01v8_lvt  w=48 l=1 nf=4 ad=8.7 as=8.7 pd=61.45 ps=61.45                       $ 48 um2, 2 mV sigma, near weak inversion

@@ -141,7 +141,7 @@ def test_role_currents_sum_fingers_and_refuse_gaps(monkeypatch):
     del vectors["@m.xamp.x2.msky130_fd_pr__nfet_01v8_lvt[id]"]
     with pytest.raises(ValueError):
         post.role_currents(post.flatten(FLAT), vectors)
-    monkeypatch.setattr(post, "ROLES", dict(post.ROLES, trimp=("xcore_cmc", {"xcore_xp", "vss"})))
+    monkeypatch.setattr(post, "ROLES", dict(post.ROLES, steerp=("xcore_cmc", {"xcore_xp", "vss"})))
     vectors["@m.xamp.x2.msky130_fd_pr__nfet_01v8_lvt[id]"] = 0.6e-3
     with pytest.raises(ValueError):
         post.role_currents(post.flatten(FLAT), vectors)
