@@ -79,15 +79,19 @@ layout: deps
 
 # Magic's netlists of the drawn blocks, with each MOS's fingers merged back
 # into one instance for simulation speed. The LO driver's narrow fingers are
-# kept as copies of one finger, whose model bin is the right one.
-MERGED := savor_term_switch savor_mixer savor_buffer savor_lo_driver savor_if_amp
-COPIES := savor_lo_driver
+# kept as copies of one finger, whose model bin is the right one. Its own
+# configuration signs off on the merged netlist, so its extraction empties
+# that entry to take Magic's.
+MERGED     := savor_term_switch savor_mixer savor_buffer savor_lo_driver savor_if_amp
+COPIES     := savor_lo_driver
+OWN_MERGED := savor_lo_driver
 
 extract: layout
 	@mkdir -p build/merged
 	@for cell in $(MERGED); do \
 	  case " $(COPIES) " in *" $$cell "*) copies=--copies ;; *) copies= ;; esac; \
-	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  case " $(OWN_MERGED) " in *" $$cell "*) own="-D merged=" ;; *) own= ;; esac; \
+	  signoff extract signoff/$$cell.toml $$own $$cell || exit 1; \
 	  $(PYTHON) layout/merge_fingers.py $$copies build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
