@@ -35,7 +35,7 @@ SOURCES = {
     "savor_buffer":    ("signoff/savor_buffer.toml",    "buffer_currents", "command.log"),
     "savor_bias":      ("signoff/savor_bias.toml",      "bias_currents",   "run.log"),
     "savor_lo_driver": ("signoff/savor_lo_driver.toml", "lo_driver",       "command.log"),
-    "savor_if_amp":    ("signoff/savor_if_amp.toml",    "if_amp_cm",       "run.log"),
+    "savor_if_amp":    ("signoff/savor_if_amp.toml",    "if_amp_cm",       "post.log"),
 }
 
 # The LO driver's bench runs the LO at 0 dBm, and its termination's RF current
