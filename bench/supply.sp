@@ -48,13 +48,16 @@ xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
 
 .include $ROOT/bench/lo_start.spice
 
+* The 40 ps step ceiling moved the figure by 0.13 dB against 20 ps at ss_cold
+* and took 120 s of CPU against 309 s on the extracted receiver.
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(ifp) v(ifn) v(vdd) v(xrx.vcm) v(xrx.lop) v(xrx.lon)
-tran 50p 1.2u 0 20p
+tran 50p 1.2u 0 40p
 linearize v(ifp) v(ifn) v(vdd) v(xrx.vcm) v(xrx.lop) v(xrx.lon)
 wrdata supply_tones.txt v(ifp) v(ifn) v(vdd) v(xrx.vcm) v(xrx.lop) v(xrx.lon)
 .endc

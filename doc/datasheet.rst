@@ -346,8 +346,13 @@ from the directivity runs of that CI run (``make plots``).
 ----------------
 
 Each drawn block has a configuration of its own, with the three corners and
-one row from its budget in the plan, judged on the extracted block alone.
-All four end SIGNOFF PASS in the run of section 3.
+a row from its budget in the plan, judged on the extracted block alone. All
+seven end SIGNOFF PASS in the run of section 3. The LO driver's row drives it
+at 2 GHz and 0 dBm into the mixer's four switch gates and its extracted LO
+lines. The IF amplifier's row holds it alone at the top code on five fixed
+mismatch seeds, with its inputs returned to vcm through the mixer's bleed
+resistors and a 20 uA bias current from the bench. The bias block's rows
+sink each output into the diode that receives it in the receiver.
 
 .. list-table::
    :header-rows: 1
@@ -840,22 +845,30 @@ Misses that no row judges stand in signoff/pending, which CI prints:
   duty cycle and current, the buffer's gain and the bias of its cascode
   replica, the IF amplifier's current and top-code gain, and the coupler's
   port and rfin match and its coupling at ss_cold.
-- The LO's 50 ohm termination and the LO driver return through the vdd and
-  vss that the coupler's references share, while every bench ties vss to an
-  ideal ground. With vss behind 0.5 nH and 0.2 ohm the schematic receiver's
-  leakage bench read -34.4, -35.2 and -33.4 dBm at tt, ss_cold and ff_hot,
-  against -45 dBm. The LO driver's own supply domain, and package models on
-  every pin of the leakage bench, are not built yet.
+- The bias block's output currents spread with mismatch far more than over
+  the corners. On 20 fixed seeds at each corner, outside any row, the
+  extracted block gave 9.8 uA at worst at ss_cold and 31.2 uA at ff_hot,
+  against the plan's 13 to 29 uA (sigma about 1.5 uA, 94 % of it common to
+  both outputs, so it comes from the core's single pfet diode, its mirror and
+  the pair). No receiver row fails on the seeds that CI runs.
+- The merged netlists of the switch, mixer, buffer and IF amplifier write
+  each MOS's fingers as one device with nf. ngspice picks the kit's model bin
+  from the total width, which stopped the LO driver's merged netlist at tt
+  (failure note 59), so the LO driver's fingers are written as copies of one
+  finger. The other blocks' merged netlists were not compared with Magic's
+  own netlist for this.
 
 The figures are limited by what was simulated, as follows.
 
 - Wire resistance is not simulated, because extraction gives capacitance
   only. It is estimated for the bridge arms (section 8).
-- The top level is not drawn and the benches ground vss ideally, so coupling
-  between blocks and through shared returns is in no figure. LO leakage
-  reads far below its limit for that reason. On five fixed mismatch seeds at
-  tt the leakage bench gave -107.05 dBm at worst (schematic, ``make
+- The top level is not drawn, so coupling between blocks through their
+  wiring is in no figure. The LO driver has its own lo_vdd and lo_vss, and
+  the leakage bench returns every supply and ground pin through its own
+  package model, so the shared-return path is in the leakage rows. On five
+  fixed mismatch seeds at tt, before the split, the leakage bench gave
+  -107.05 dBm at worst with an ideal ground (schematic, ``make
   leakage-seeds``, doc/crossed_corners.rst).
-- The LO driver, IF amplifier and bias block are simulated from their
-  schematics, with junction areas and estimated wire loads.
+- Substrate coupling is not extracted. The LO driver's decoupling and taps
+  sit inside its own p-tap ring on its ground.
 - Noise is an estimate from .noise (section 7).

@@ -467,7 +467,48 @@ changed as below.
      - Not built yet: the leakage row of the drawn macro. The split supply
        domains that the budget adds to are in the lo_leakage rows.
 
-6. Simulation cost
+6. Review of the centred bridge, the dead-circuit checks and the model
+----------------------------------------------------------------------
+
+The landed repairs were read as netlists, configurations and the pending
+list, and run from a clean clone. Two findings were added to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 32
+     - The IF amplifier's output common mode sat up to 0.18 V from vcm on the
+       fixed mismatch seeds (sigma about 55 mV at tt), and the same seed
+       gave the worst supply rejection. The CM error amplifier had 10 kohm
+       between its sources, so its gain was below 1 and the mismatch of its
+       diodes and of the first-stage loads reached the output multiplied.
+     - degrades supply rejection and output headroom
+     - A five-transistor CM error amplifier with a DC gain of about 35,
+       48 um2 pair devices and a mirror load, a lag network that sets the CM
+       loop's gain above 18 MHz, and fixed first-stage loads with CM-steered
+       loads beside them, each a single instance placed common-centroid.
+       The bias input is decoupled so that supply ripple on its current does
+       not move the output common mode (failure note 75).
+     - The IF amplifier's own row (signoff/savor_if_amp.toml): output common
+       mode within 30 mV of vcm on five seeds at every corner, extracted.
+       The supply check's common-mode window is back at 30 mV. Stability
+       rows on the extracted amplifier.
+   * - 33
+     - make installs requirements.txt with python3 -m pip, which a fresh
+       Debian-style Python refuses as an externally managed environment, so
+       the README's two commands stop at their first step on such a machine.
+     - the set-up fails on such a machine
+     - A virtual environment under build/ first on the path of every recipe.
+     - Not built yet. This machine and CI use a Python that accepts the
+       install.
+
+7. Simulation cost
 ------------------
 
 The CPU time of each bench at tt is listed below. It was taken with
