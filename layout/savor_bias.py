@@ -51,6 +51,13 @@ CAP_SLOT     = 29400
 CAP_ROW_Y    = (33000, 64600, 96200)
 TOP_SIDE     = 27400
 
+# pb decoupling rows under the capacitors, 24 units with decap_p
+DECAP_ROWS   = [6, 6, 6, 5]
+DECAP_Y      = 32200
+DECAP_PITCH  = 12800
+DECAP_RAIL_X = 21000
+SPINE_X      = (MIRROR_X // 2 - 1000, MIRROR_X // 2 + 1000)
+
 # core pair, islands left to right: D diode, S source, both ends dummies
 CORE_ORDER = ["S", "S", "D", "S", "S", "S", "S", "D", "S", "S", "S", "S", "D",
               "S", "S", "S", "S", "D", "S", "S", "S", "S", "D", "S", "S"]
@@ -201,14 +208,19 @@ class Mos:
         return via_array(1, cx - 130, bar[0], cx + 130, bar[1], enclosure_x=55)
 
 
-def gate_bar(y0, x0, x1, pad_x):
-    """Poly bar under a row, with a contacted pad; returns the pad's met1 y span."""
-    box(POLY, x0, y0 - 530, x1, y0 - 200)
+def gate_pad(pad_x, y0):
+    """Contacted poly pad under a row's gate line."""
     box(LICON, pad_x - 85, y0 - 450, pad_x + 85, y0 - 280)
     box(LI, pad_x - 165, y0 - 470, pad_x + 165, y0 - 260)
     box(NPC, pad_x - 185, y0 - 550, pad_x + 185, y0 - 180)
     box(MCON, pad_x - 85, y0 - 450, pad_x + 85, y0 - 280)
     box(MET1, pad_x - 145, y0 - 700, pad_x + 145, y0 - 130)
+
+
+def gate_bar(y0, x0, x1, pad_x):
+    """Poly bar under a row, with a contacted pad; returns the pad's met1 y span."""
+    box(POLY, x0, y0 - 530, x1, y0 - 200)
+    gate_pad(pad_x, y0)
     return y0 - 700, y0 - 130
 
 
@@ -410,6 +422,39 @@ box(MET1, pad_pull - 145, pull_pad_y[0], RIGHT_RAIL[1], pull_pad_y[1])
 tap(decap_p.x0, NTAP_Y[0], pad_pull + 1000, NTAP_Y[1], kind="n")
 box(NWELL, decap_p.x0 - 180, PFET_Y - 180, pad_pull + 1180, NTAP_Y[1] + 180)
 path("vdd tap strip", "supply", 1, "met1", width=NTAP_Y[1] - NTAP_Y[0])
+
+# ----------------------------------------------------------------------------
+# pb decoupling rows under the capacitors
+# ----------------------------------------------------------------------------
+
+# Each gate has its own contact to a met1 pb line under the row, so that no
+# poly line sits in series with the capacitance. A met3 spine between the
+# capacitor columns joins the lines to the pb bar, and a met1 rail at each
+# side joins the rows' n-taps to the pfet row's.
+rails = [(DECAP_RAIL_X, DECAP_RAIL_X + 500),
+         (MIRROR_X - DECAP_RAIL_X - 500, MIRROR_X - DECAP_RAIL_X)]
+decaps = []
+for row, fingers in enumerate(DECAP_ROWS):
+    y0 = DECAP_Y + row * DECAP_PITCH
+    x0 = MIRROR_X // 2 - (fingers * 10290 + 290) // 2
+    mos = Mos(x0, y0, 10000, 10000, fingers, kind="p")
+    decaps.append(mos)
+    tap_y = (mos.top + 900, mos.top + 1310)
+    tap(mos.x0, tap_y[0], mos.x1, tap_y[1], kind="n")
+    box(MET1, rails[0][0], tap_y[0], rails[1][1], tap_y[1])
+    for index in range(len(mos.cols)):
+        mos.strip(index, tap_y[1])
+    for gate in mos.gates:
+        gate_pad(gate + 5000, y0)
+    box(MET1, mos.x0, y0 - 1100, mos.x1, y0 - 500)
+    via_array(1, SPINE_X[0], y0 - 1100, SPINE_X[1], y0 - 500)
+    via_array(2, SPINE_X[0], y0 - 1100, SPINE_X[1], y0 - 500)
+via_array(2, SPINE_X[0], BARS["pb"][0], SPINE_X[1], BARS["pb"][1])
+box(MET3, SPINE_X[0], BARS["pb"][0], SPINE_X[1], decaps[-1].y0 - 500)
+for x0, x1 in rails:
+    box(MET1, x0, NTAP_Y[0], x1, decaps[-1].top + 1310)
+box(NWELL, min(mos.x0 for mos in decaps) - 180, NTAP_Y[0],
+    max(mos.x1 for mos in decaps) + 180, decaps[-1].top + 1490)
 
 # ----------------------------------------------------------------------------
 # Core resistor under the nfet row

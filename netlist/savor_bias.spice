@@ -86,7 +86,7 @@ xstartsense      st       nb       vss      vss      sky130_fd_pr__nfet_01v8    
 xstartkick       pb       st       nb       vss      sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                             $ start-up kick into the diodes
 
 * bias line decoupling
-xdecappb         vdd      pb       vdd      vdd      sky130_fd_pr__pfet_01v8      w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58                             $ MOS decoupling, about 0.8 pF to vdd
+xdecappb         vdd      pb       vdd      vdd      sky130_fd_pr__pfet_01v8      w=10 l=10 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58                        $ about 19 pF, holds pb to vdd so iif carries no supply ripple
 xdecapnb         vss      nb       vss      vss      sky130_fd_pr__nfet_01v8      w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58                             $ MOS decoupling, nb line
 
 * V_CM_IF divider, ten equal 60 kohm units, 7 above and 3 below
