@@ -139,20 +139,20 @@ The electrode is 5 ohm in series with 100 fF in air, or with 200 fF beside
 3. Results
 ----------
 
-The termination switch, coupler, mixer and buffer are drawn, and every
-receiver row simulates their extracted layout: Magic's capacitance-only
-netlist, with the fingers of each MOS merged back into one instance (``make
-extract``). The LO driver, IF amplifier and bias block stay schematic, with
-junction areas and estimated wire loads, so signoff labels a receiver row
-that contains them "on the schematic". This mix is called the extracted core
-below. Model figures come from the numpy model of section 4, whose block
-terms are simulated on the same netlists. Every figure of this section comes
-from one run of .ci/run of commit d1975f6 in a clean clone on 8 cores
-(1259 s of wall time, 142 CPU minutes), and the mismatch rows run on fixed
+Every block is drawn, and every receiver row simulates the extracted
+layouts: Magic's capacitance-only netlists, with the fingers of each MOS
+merged back into one instance, or into copies of one finger for the LO
+driver and the bias block (``make extract``). The coupler is simulated as
+Magic writes it. Model figures come from the numpy model of section 4, whose
+block terms are simulated on the same netlists. Every figure of this section
+comes from one run of .ci/run of commit 87d17bd in a clean clone on 8 cores
+(1368 s of wall time, 137 CPU minutes), and the mismatch rows run on fixed
 seeds. The start-up, leakage and supply benches withhold their figure when
 the circuit is not alive: a final bias or common-mode level outside its
 window, an LO below 0.9 V at the mixer gates, or an IF common mode more than
-0.25 V from vcm.
+30 mV from vcm. Figures taken before the LO driver, IF amplifier and bias
+block were drawn say "extracted core": the coupler, buffer, mixer and switch
+extracted, the other three blocks from their schematics.
 
 The table gives every row of the specification with its limit, the value at
 tt, and the worst value over tt, ss_cold and ff_hot with its corner.
@@ -168,54 +168,54 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      - Source
    * - Directivity, 0.1 to 2 GHz, matched load against a short
      - >= 20 dB
-     - 43.25 dB
-     - 24.47 dB (ff_hot)
-     - extracted core
+     - 43.15 dB
+     - 24.40 dB (ff_hot)
+     - extracted
    * - Directivity, 20 mismatch seeds at tt
      - >= 20 dB
      -
-     - 39.64 dB (seed 4)
-     - extracted core
+     - 39.65 dB (seed 4)
+     - extracted
    * - Directivity, stretch
      - >= 25 dB
-     - 43.25 dB
-     - 24.47 dB (ff_hot), missed
-     - extracted core
+     - 43.15 dB
+     - 24.40 dB (ff_hot), missed
+     - extracted
    * - Corrected reflection error of the electrode, tt
      - <= 0.02
-     - 0.00033
+     - 0.00016
      -
-     - extracted core
+     - extracted
    * - Corrected reflection error of the electrode
      - <= 0.02
-     - 0.00033
-     - 0.00041 (ss_cold)
-     - extracted core
+     - 0.00016
+     - 0.00139 (ff_hot)
+     - extracted
    * - Conversion gain at 2 GHz, short, top code
      - >= 8 dB
-     - 16.55 dB
-     - 14.44 dB (ff_hot)
-     - extracted core
+     - 16.62 dB
+     - 14.59 dB (ff_hot)
+     - extracted
    * - Input 1 dB compression, lowest code (short, open)
      - >= -6 dBm
-     - -3.26 dBm (open)
-     - -5.17 dBm (ss_cold, open)
-     - extracted core
+     - -3.54 dBm (open)
+     - -5.51 dBm (ss_cold, open)
+     - extracted
    * - Supply to IF gain, 1 to 20 MHz, top code, 5 seeds a corner
      - <= -20 dB
-     - -25.88 dB (seed 5)
-     - -23.85 dB (ss_cold, seed 5)
-     - extracted core
-   * - LO leakage at the port, 2 GHz LO, stimulus off
+     - -36.47 dB (seed 4)
+     - -33.15 dB (ss_cold, seed 1)
+     - extracted
+   * - LO leakage at the port, 2 GHz LO, stimulus off, package models
      - <= -45 dBm
-     - -108.74 dBm
-     - -108.74 dBm (tt)
-     - extracted core
+     - -65.46 dBm
+     - -63.74 dBm (ff_hot)
+     - extracted, no wiring between blocks
    * - LO leakage, stretch
      - <= -55 dBm
-     - -108.74 dBm
-     - -108.74 dBm (tt)
-     - extracted core
+     - -65.46 dBm
+     - -63.74 dBm (ff_hot)
+     - extracted, no wiring between blocks
    * - Return loss into the termination switch when on, to 2 GHz
      - >= 15 dB
      - 44.35 dB
@@ -223,29 +223,29 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      - extracted switch
    * - Supply power, 2 GHz LO
      - <= 25 mW
-     - 16.64 mW
+     - 17.65 mW
      -
-     - extracted core
+     - extracted
    * - IF amplifier differential phase margin, every code
      - >= 45 deg
-     - 63.23 deg
-     - 59.50 deg (ff_hot)
-     - schematic
+     - 53.94 deg
+     - 51.00 deg (ff_hot)
+     - extracted
    * - IF amplifier common-mode phase margin, every code
      - >= 45 deg
-     - 55.54 deg
-     - 51.46 deg (ff_hot)
-     - schematic
+     - 52.31 deg
+     - 50.86 deg (ss_cold)
+     - extracted
    * - Start-up settling, supply ramps and a late LO
      - <= 10 us
-     - 0.18 us
-     - 0.46 us (ss_cold)
-     - extracted core
+     - 0.95 us
+     - 2.15 us (ss_cold)
+     - extracted
    * - Model conversion gain against the transistors, 2 GHz
      - <= 1 dB
-     - 0.013 dB
-     - 0.031 dB (ff_hot)
-     - model and extracted core
+     - 0.012 dB
+     - 0.017 dB (ff_hot)
+     - model and extracted
    * - Control logic bench failures
      - 0
      - 0
@@ -272,14 +272,16 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      -
      - routed logic
 
-Directivity at ss_cold and ff_hot reads 24.68 and 24.47 dB, 0.21 dB apart,
-with the bridge centred. Extraction gives capacitance only. With the
-coupler's estimated wiring in series (section 8), the same bench reads
-39.87, 24.24 and 25.01 dB at tt, ss_cold and ff_hot, which is the estimate
-for silicon. The leakage rows read this low because no coupling between
-blocks, and no shared return, is in any netlist (section 9). The worst seed
-of supply rejection is also the one whose IF common mode sits furthest from
-vcm (section 9).
+Directivity at ss_cold and ff_hot reads 24.68 and 24.40 dB with the bridge
+centred. Extraction gives capacitance only. With the coupler's estimated
+wiring in series (section 8), the same bench read 39.87, 24.24 and
+25.01 dB at tt, ss_cold and ff_hot on the tree of commit 9553079, which is
+the estimate for silicon. The leakage bench returns vdd, lo_vdd, vss and
+lo_vss each through 1 nH and 0.5 ohm, with the LO driver on its own lo_vdd
+and lo_vss. The wiring between blocks is not drawn, so its coupling is in no
+figure (section 9). Start-up is slower than before the bias block's pb line
+was decoupled to vdd (failure note 75), and compression at ss_cold with an
+open has 0.49 dB of margin.
 
 The project adds the rows below, in signoff/savor.toml (model) and
 signoff/savor_cases.toml (the others), from the same run. ss_hot_low is ss
@@ -297,39 +299,39 @@ locked corner runs.
      - Source
    * - Model conversion gain at 2 GHz, top code
      - >= 8 dB
-     - 16.54 dB
-     - 14.47 dB (ff_hot)
+     - 16.67 dB
+     - 14.60 dB (ff_hot)
      - model
    * - Corrected error, 0.11 GHz stimulus, 0.1 GHz LO
      - <= 0.02
-     - 0.00181
-     - 0.00181 (tt)
-     - extracted core
+     - 0.00268
+     - 0.00452 (ff_hot)
+     - extracted
    * - Corrected error, ss_hot_low
      - <= 0.02
      -
-     - 0.00039
-     - extracted core
+     - 0.00074
+     - extracted
    * - Conversion gain, ss_hot_low
      - >= 8 dB
      -
-     - 14.97 dB
-     - extracted core
+     - 14.92 dB
+     - extracted
    * - Start-up settling, ss_hot_low
      - <= 10 us
      -
-     - 0.02 us
-     - extracted core
+     - 1.38 us
+     - extracted
    * - IF reading settled before each rise of ready, savor_ctrl driving
      - <= 1 %
-     - 0.24 %
+     - 0.42 %
      -
-     - extracted core
+     - extracted
    * - Rises of ready in that run
      - 3
      - 3
      -
-     - extracted core
+     - extracted
 
 The receiver also ran outside CI at six crossed corners of supply,
 temperature and passives (``make crossed``, doc/crossed_corners.rst). Every
@@ -382,6 +384,26 @@ sink each output into the diode that receives it in the receiver.
      - <= -50 dB
      - -70.1 dB
      - -69.1 dB (ss_cold)
+   * - savor_lo_driver
+     - lop to lon crossing skew, worse edge, 2 GHz, 0 dBm
+     - <= 5 ps
+     - 1.20 ps
+     - 2.26 ps (ff_hot)
+   * - savor_if_amp
+     - Output common mode from vcm, top code, 5 seeds
+     - <= 30 mV
+     - 2.4 mV (seed 3)
+     - 3.0 mV (ff_hot, seed 3)
+   * - savor_bias
+     - Lower of the two output currents
+     - >= 13 uA
+     - 20.06 uA
+     - 13.27 uA (ss_cold)
+   * - savor_bias
+     - Higher of the two output currents
+     - <= 29 uA
+     - 20.29 uA
+     - 28.84 uA (ff_hot)
 
 The receiver model (model/savor/receiver.py) cascades the block terms below,
 each taken from its own simulation at the corner by the model bench
@@ -399,7 +421,7 @@ buffer's open-circuit output between its output impedance and the ring's, so
 a buffer term 6 dB high moves the model's gain by 6 dB, and it interpolates
 the mixer terms linearly in the period between the frequencies where they
 are simulated. The table gives the terms at 2 GHz (model, from block
-simulations of the extracted core, the run of section 3).
+simulations of the extracted blocks, the run of section 3).
 
 .. list-table::
    :header-rows: 1
@@ -421,31 +443,31 @@ simulations of the extracted core, the run of section 3).
      - 289 - j241
      - 261 - j189
    * - Running ring's differential input impedance (ohm)
-     - 521 - j158
-     - 709 - j294
-     - 474 - j119
+     - 541 - j175
+     - 735 - j327
+     - 490 - j130
    * - Loading of the buffer by the ring (dB)
-     - -4.21
-     - -3.38
-     - -4.24
+     - -4.08
+     - -3.26
+     - -4.13
    * - Buffer common mode to differential, open circuit (dB)
-     - -71.3
-     - -70.9
-     - -71.0
+     - -70.6
+     - -70.2
+     - -70.5
    * - Mixer, ring input to IF amplifier pins (dB)
-     - -0.47
-     - -0.92
-     - -0.59
+     - -0.50
+     - -0.93
+     - -0.61
    * - IF amplifier, codes 0, 10, 20 (dB)
-     - 0.03, 9.92, 19.29
-     - 0.11, 10.00, 19.30
-     - -0.09, 9.76, 18.94
+     - 0.04, 9.93, 19.31
+     - 0.11, 10.01, 19.30
+     - -0.07, 9.79, 18.97
    * - Conversion gain, codes 0, 10, 20 (dB)
-     - -2.72, 7.17, 16.54
-     - -1.18, 8.72, 18.01
-     - -4.56, 5.29, 14.47
+     - -2.61, 7.29, 16.67
+     - -1.07, 8.83, 18.12
+     - -4.45, 5.41, 14.60
    * - Raw directivity, worst over 0.1 to 2 GHz (dB)
-     - 43.06
+     - 43.04
      - 24.67
      - 24.50
 
@@ -555,8 +577,8 @@ Reset is released at 0.5 us, the LO is requested at 1 us, the gain goes from
 IF reading (the 10 MHz phasor over the 0.2 us before each rise of ready) is
 compared with the reading at the end of the same state.
 
-The table gives each rise of ready in that run (extracted core, tt, the run
-of section 3). The reading error is the change of the phasor between the two
+The table gives each rise of ready in that run (extracted, tt, the run of
+section 3). The reading error is the change of the phasor between the two
 windows, relative to the reading at the end of the state.
 
 .. list-table::
@@ -570,21 +592,21 @@ windows, relative to the reading at the end of the state.
    * - LO running, 10 dB
      - 13.83 us
      - 12.8 us after lo_en
-     - 47.1 mV
-     - 0.11 %
+     - 47.5 mV
+     - 0.25 %
    * - Gain 20 dB
      - 16.03 us
      - 1.6 us after g20
-     - 141.1 mV
-     - 0.04 %
+     - 143.1 mV
+     - 0.39 %
    * - Load standard on
      - 18.23 us
      - 1.6 us after term_en
-     - 1.6 mV
-     - 0.16 %
+     - 1.09 mV
+     - 0.42 %
 
 The load standard reads small because the switch nearly matches the port.
-Its error is 2.7 uV, 0.002 % of the 20 dB reading before it.
+Its error is 4.6 uV, 0.003 % of the 20 dB reading before it.
 
 6. Calibration and its use
 --------------------------
@@ -681,12 +703,11 @@ worst is 54.9 dB below the -25 dBm incident wave of a measurement.
 8. Layout
 ---------
 
-The termination switch, coupler, mixer and buffer are drawn by one gdstk
-script each in layout/, and ``make layout`` writes their GDS to build/gds.
-Each block passes DRC in Magic and KLayout with no error and matches its
-schematic in netgen, in its own configuration (section 4). The areas below
-are reported by those runs and are not a limit. The LO driver, IF amplifier
-and bias block are not drawn, and neither is the top level.
+Every block is drawn by one gdstk script in layout/, and ``make layout``
+writes their GDS to build/gds. Each block passes DRC in Magic and KLayout
+with no error and matches its schematic in netgen, in its own configuration
+(section 4). The areas below are reported by those runs and are not a limit.
+The top level is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -712,6 +733,24 @@ and bias block are not drawn, and neither is the top level.
        tails and degeneration, bias row, via arrays sized for the ff_hot
        currents, vdd and cbias crossing both gate lines alike
      - 15727
+   * - savor_lo_driver
+     - four inverter rows with the lop and lon chains mirrored about the
+       centre, lop and lon leaving one edge as a mirrored met3 pair, 53.8 pF
+       of MOS decoupling (240 fingers of w 14, l 2 um) inside a p-tap ring on
+       its own ground, two 1 pF coupling units, 3 um supply spines
+     - 16502
+   * - savor_if_amp
+     - pfet row over a channel of met4 tracks, one a net, nfet row below,
+       input pair, loads, steered loads, CM pair and CM mirror
+       common-centroid (A B B A) with mirrored halves, resistors below and
+       MIM units above, eight 1 pF lag units
+     - 36286
+   * - savor_bias
+     - 1:4 core pair as 25 two-finger islands in centroid order, pfet
+       mirrors in five islands between dummies, core resistor under the nfet
+       row in p-taps, the vcm and vmix dividers beside their MIM units, and
+       24 MOS units holding pb to vdd under the capacitors
+     - 14233
 
 The coupler's pins connect at one point each, a 2 x 2 um pad at the centre
 of its spine, and the level above must connect there, because the spines
@@ -765,9 +804,13 @@ limits of the cuts. The mixer's DC paths are its bleed strings, at most
 about 40 uA by hand from their 50 kohm and more (not simulated), and the
 coupler has no DC path. Its RF current at +6 dBm incident is at most
 17.8 mA rms in the port spine, against 34.7 mA, worked by hand from the
-incident wave and the arm resistances of the schematic. The table is written by ``make currents`` (the
-buffer's operating point at ff_hot and the termination bench, extracted, at
-commit 9553079). The worst path uses 67 % of its limit.
+incident wave and the arm resistances of the schematic. The LO termination
+is an RF path too, held at +3 dBm, the top of the LO range. The capacitor
+arrays carry no DC current. The table is written by ``make currents`` (the
+operating points at ff_hot of the buffer, bias block, LO driver at 2 GHz and
+IF amplifier, each from its own configuration, and the termination bench,
+all extracted, on the tree of commit c6be1c8). Of 274 paths above 0.1 mA the
+worst uses 67 % of its limit.
 
 .. include:: current_table.rst
 
@@ -777,11 +820,20 @@ commit 9553079). The worst path uses 67 % of its limit.
 .. image:: savor_buffer_layout.png
    :width: 45 %
 
+.. image:: savor_lo_driver_layout.png
+   :width: 45 %
+
+.. image:: savor_if_amp_layout.png
+   :width: 45 %
+
+.. image:: savor_bias_layout.png
+   :width: 45 %
+
 9. Misses and estimates
 -----------------------
 
 Every binding row of the specification is met at every corner. The stretch
-directivity of 25 dB is missed (24.68 dB at ss_cold and 24.47 dB at ff_hot),
+directivity of 25 dB is missed (24.68 dB at ss_cold and 24.40 dB at ff_hot),
 and as a stretch row it gates
 nothing. It stays missed for the reason below.
 

@@ -456,8 +456,10 @@ changed as below.
      - savor_rx has lo_vdd and lo_vss, which carry only the LO driver with
        its termination and decoupling. The lo_leakage rows are judged on the
        leakage bench with vdd, lo_vdd, vss and lo_vss each behind 1 nH and
-       0.5 ohm (schematic trial before the split: -34.4 dBm at tt). The
-       drawn macro's leakage row follows with the macro.
+       0.5 ohm: -65.46, -65.57 and -63.74 dBm at tt, ss_cold and ff_hot,
+       every block extracted (.ci/run of commit 87d17bd), against -34.4 dBm
+       at tt with vss alone behind 0.5 nH before the split. The drawn
+       macro's leakage row follows with the macro.
    * - 31
      - With 25 ohm arms and 50 ohm at the port, a current into port, rfin or
        ref reaches the port through about 26, 14 and 10 ohm, so 1 fF into
@@ -541,8 +543,24 @@ about 245 s and each supply seed about 155 s. With the compression,
 leakage and model windows moved after the LO bias settles, the model's
 mixer term taken without the buffer, and a second entry for the Miller
 fault, .ci/run of commit d1975f6 took 1259 s of wall time and 142 CPU
-minutes. The table below is from the first circuit's schematic and was not
-taken again.
+minutes.
+
+With the LO driver, IF amplifier and bias block drawn and simulated
+extracted, a step of every transient cost about twice as much, and the
+supply bench at ss_cold took 309 s of CPU against about 160 s. The bias
+block's 99 separate unit devices alone doubled it, so the receiver's
+configurations take its unit devices merged as copies of one unit. The
+supply bench's step ceiling went from 20 to 40 ps at its 1 GHz LO (gain
+0.13 dB apart at ss_cold, 120 s against 309 s of CPU) and the chain's from
+10 to 20 ps at 2 GHz (gain 0.03 dB apart, corrected error 0.00037 against
+0.00029 at tt, 219 s against 357 s). The LO driver's own row runs on its
+merged netlist (127 s of CPU for the configuration against 1058 s on
+Magic's), and the stability bench, which now cuts the extracted amplifier,
+takes about 27 s a corner. Three planted faults remake the extraction in
+their copy (``make extract``). .ci/run of commit 87d17bd, with three more
+block configurations, took 1368 s of wall time and 137 CPU minutes in a
+clean clone on 8 cores. The table below is from the first circuit's
+schematic and was not taken again.
 
 .. list-table::
    :header-rows: 1

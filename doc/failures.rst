@@ -732,5 +732,53 @@ column 1.6 um from every nfet pb column.
 layout/merge_fingers.py on the extracted bias block wrote w=100 nf=10 in
 place of ten w=10 fingers, which moved the outputs from 13.27 to 13.49 uA at
 ss_cold and from 28.84 to 28.60 uA at ff_hot (the bin effect of note 59).
-The receiver takes the bias block's extraction as Magic writes it, which is
-what the block's own rows are signed off on, at 99 devices.
+The block's own rows are signed off on Magic's netlist. The receiver's
+configurations take it merged as copies of one unit (m=10, m=40 and so on),
+which keep each unit's width and so its bin, because the 99 separate devices
+doubled the supply bench's CPU time. The copies of a group share one
+mismatch draw there.
+
+75. Supply ripple on the IF amplifier's bias current
+----------------------------------------------------
+
+The reworked IF amplifier mirrors its 20 uA bias current into its tail,
+load and fixed-load lines, so ripple on the bias block's output moved the
+tail and the fixed loads unequally. The CM loop, slowed by its lag network,
+let the output common mode follow the supply at 5 to 20 MHz (+3.7 dB at
+19 MHz against -12.6 dB for the previous amplifier, ss_cold, AC with the LO
+parked), and mismatch turned it into a differential signal: the supply row
+read -19.81 dB at 20 MHz on ss_cold seed 2. Ten pF from the amplifier's own
+bias node to vss fixed the supply row but took the CM margin to 41.0 deg at
+ff_hot, because that node is part of the CM loop. The bias block's pb line
+is now held to vdd by 24 MOS units (about 19 pF) in place of one, drawn in
+the free area under its capacitors, so iif carries no supply ripple: the
+five ss_cold seeds read -33.15 to -42.23 dB (seed 2 -38.46 dB), and the
+reference's start at ss_cold slows from 0.87 to 2.15 us (supply and startup
+benches, extracted).
+
+76. Stability deck never simulated the drawn IF amplifier
+---------------------------------------------------------
+
+The stability bench built the IF amplifier from its schematic
+sub-circuits, so that it could put its double-injection probes between the
+core's outputs and their loads. Once the amplifier was drawn, the stability
+rows still judged its schematic, and the Miller fault failed them through
+its schematic hunk alone. bench/stability.py now cuts whatever amplifier
+signoff hands it at the gates of its input pair (differential loop) and at
+the gate of its CM sense device (common-mode loop), finding the devices by
+their nets. On the schematic the differential margins agree with the old
+deck exactly. The CM margin at the 0 dB code reads 4.4 deg lower (52.82
+against 57.25 deg at tt), because the cut at the sense gate leaves the
+common-mode path through the feedback network and the input pair closed,
+where the old cut at the outputs opened it.
+
+77. Differential margin unreadable under an unstable CM loop
+------------------------------------------------------------
+
+With the planted Miller fault the CM loop is unstable (-14.4 deg at tt),
+and the differential loop, measured with the CM loop closed on a slightly
+asymmetric extraction, shows a sharp resonance near 40 MHz. Its margins then
+read -353.88, -266.07 and 154.88 deg, the last an interpolation across a
+notch at the unity crossing. Both rows fail as planted, but a differential
+figure beside a CM margin below zero is not a measurement of the
+differential loop alone.

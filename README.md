@@ -42,38 +42,39 @@ known on an untrimmed chip.
 
 The table gives each row of the specification with its limit, the worst
 figure over the corners tt, ss_cold and ff_hot, and where it comes from.
-Every figure is from one .ci/run of commit d1975f6 in a clean clone. The
-coupler, buffer, mixer and termination switch are simulated extracted (the
-extracted core below), while the LO driver, IF amplifier and bias block are
-still schematic. doc/datasheet.rst gives the typical figures as well.
+Every figure is from one .ci/run of commit 87d17bd in a clean clone. Every
+block is drawn, and every row simulates the extracted blocks.
+doc/datasheet.rst gives the typical figures as well.
 
 | Row | Limit | Worst (corner) | Source |
 |---|---|---|---|
-| Directivity, 0.1 to 2 GHz | at least 20 dB | 24.47 dB (ff_hot) | extracted core |
-| Directivity, 20 mismatch seeds at tt | at least 20 dB | 39.64 dB (seed 4) | extracted core |
-| Directivity, stretch | at least 25 dB | 24.47 dB (ff_hot), missed | extracted core |
-| Corrected reflection error, tt | at most 0.02 | 0.00033 (tt) | extracted core |
-| Corrected reflection error | at most 0.02 | 0.00041 (ss_cold) | extracted core |
-| Conversion gain at 2 GHz, top code | at least 8 dB | 14.44 dB (ff_hot) | extracted core |
-| Input 1 dB compression, lowest code | at least -6 dBm | -5.17 dBm (ss_cold, open) | extracted core |
-| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -23.85 dB (ss_cold, seed 5) | extracted core |
-| LO leakage at the test port | at most -45 dBm | -108.74 dBm (tt) | extracted core, no coupling between blocks |
-| LO leakage, stretch | at most -55 dBm | -108.74 dBm (tt) | extracted core, no coupling between blocks |
+| Directivity, 0.1 to 2 GHz | at least 20 dB | 24.40 dB (ff_hot) | extracted |
+| Directivity, 20 mismatch seeds at tt | at least 20 dB | 39.65 dB (seed 4) | extracted |
+| Directivity, stretch | at least 25 dB | 24.40 dB (ff_hot), missed | extracted |
+| Corrected reflection error, tt | at most 0.02 | 0.00016 (tt) | extracted |
+| Corrected reflection error | at most 0.02 | 0.00139 (ff_hot) | extracted |
+| Conversion gain at 2 GHz, top code | at least 8 dB | 14.59 dB (ff_hot) | extracted |
+| Input 1 dB compression, lowest code | at least -6 dBm | -5.51 dBm (ss_cold, open) | extracted |
+| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -33.15 dB (ss_cold, seed 1) | extracted |
+| LO leakage at the test port, package models on every supply pin | at most -45 dBm | -63.74 dBm (ff_hot) | extracted, no wiring between blocks |
+| LO leakage, stretch | at most -55 dBm | -63.74 dBm (ff_hot) | extracted, no wiring between blocks |
 | Termination return loss, on, to 2 GHz | at least 15 dB | 29.68 dB (ff_hot) | extracted switch |
-| Supply power, 2 GHz LO, tt | at most 25 mW | 16.64 mW (tt) | extracted core |
-| Model conversion gain against the transistors | at most 1 dB | 0.031 dB (ff_hot) | model and extracted core |
-| IF amplifier phase margin, differential, every code | at least 45 deg | 59.50 deg (ff_hot) | schematic |
-| IF amplifier phase margin, common mode, every code | at least 45 deg | 51.46 deg (ff_hot) | schematic |
-| Start-up settling | at most 10 us | 0.46 us (ss_cold) | extracted core |
+| Supply power, 2 GHz LO, tt | at most 25 mW | 17.65 mW (tt) | extracted |
+| Model conversion gain against the transistors | at most 1 dB | 0.017 dB (ff_hot) | model and extracted |
+| IF amplifier phase margin, differential, every code | at least 45 deg | 51.00 deg (ff_hot) | extracted |
+| IF amplifier phase margin, common mode, every code | at least 45 deg | 50.86 deg (ss_cold) | extracted |
+| Start-up settling | at most 10 us | 2.15 us (ss_cold) | extracted |
 | Control logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
 | Flow violations, slack at slow and fast corners | 0, at least 0 ns | 0, 0.641 ns, 0.160 ns | routed logic |
 
-Directivity at ss_cold and ff_hot reads 24.68 and 24.47 dB with the bridge
+Directivity at ss_cold and ff_hot reads 24.68 and 24.40 dB with the bridge
 centred. With the coupler's estimated wiring added, which capacitance-only
-extraction leaves out, it reads 24.24 and 25.01 dB. LO leakage reads low
-because no netlist yet holds coupling between blocks or a shared return
-(signoff/pending). The stretch directivity is out of reach without
-trimming (datasheet, section 9).
+extraction leaves out, it read 24.24 and 25.01 dB on an earlier tree. The
+LO driver has its own supply and ground, and the leakage bench puts every
+supply and ground pin behind 1 nH and 0.5 ohm. The wiring between blocks is
+not drawn, so its coupling is in no leakage figure (signoff/pending). The
+stretch directivity is out of reach without trimming (datasheet,
+section 9).
 
 ## 2. Pins
 
