@@ -263,11 +263,11 @@ source and its run.
      - rows that passed a dead circuit
      - Both benches also save lop, lon and (supply) vcm. Leakage withholds
        lo_dbm when the weaker gate's LO fundamental is below 0.9 V. Supply
-       withholds gain_db unless the IF common mode lies within 0.25 V of
-       vcm and the LO swings 0.9 V or more at both gates. The supply bench
-       runs on mismatch seeds, where the CMFB's own offset reaches 0.18 V
-       (failure note 55, signoff/pending), so its window is wider than the
-       start-up check's.
+       withholds gain_db unless the IF common mode lies within 30 mV of
+       vcm and the LO swings 0.9 V or more at both gates. The window was
+       0.25 V while the CMFB's own offset reached 0.18 V on the mismatch
+       seeds (failure note 55), and went back to the start-up check's 30 mV
+       with the reworked IF amplifier (finding 32).
      - Rows lo_leakage and supply_rejection. tests/test_alive.py: known
        power and gain, a parked driver, flat-zero waveforms and an IF stuck
        at either rail must fail. In the CI run of commit d1975f6 the weaker
@@ -282,9 +282,11 @@ source and its run.
      - The LO driver, IF amplifier and bias block are drawn, and the drawn
        top level is assembled with lop and lon as a shielded mirrored pair,
        and judged extracted with package models on every pin.
-     - Not built yet. The datasheet says that the leakage rows hold no
-       coupling path, and signoff/pending keeps the LO return (finding 30)
-       as an open item.
+     - In part. The LO driver, IF amplifier and bias block are drawn, and
+       the leakage rows run every block extracted with package models on
+       every supply and ground pin (finding 30). The drawn top level is not
+       built yet, so wiring coupling between blocks is in no figure, and
+       signoff/pending keeps it open (lo_coupling_macro).
    * - 21
      - Directivity at ss_cold (24.11 dB) was set by the absolute value of
        res_high_po against the fixed 50 ohm load, and the balance at 51 ohm
