@@ -41,7 +41,7 @@ def devices(netlist_text, cell="savor_buffer"):
     """Instances of the cell's subcircuit as (name, nets, model)."""
     found, inside = [], False
     for line in netlist_text.splitlines():
-        words = line.split()
+        words = line.split("$")[0].split()
         if not words:
             continue
         keyword = words[0].lower()

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import buffer_currents  # noqa: E402
 import lo_driver_post  # noqa: E402
 
 # gate and output of each stage; the pass gate joins d and n1
@@ -46,25 +47,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)|no such vector|singular matrix|could no
 
 def devices(netlist_text, cell="savor_lo_driver"):
     """MOS instances of the cell as (name, drain, gate, source, model)."""
-    found, inside = [], False
-    for line in netlist_text.splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x"):
-            continue
-        positional = [word for word in words[1:] if "=" not in word]
-        model = positional[-1]
-        if "fet" in model and len(positional) == 5:
-            found.append((keyword, positional[0], positional[1], positional[2], model))
-    return found
+    return [(name, nets[0], nets[1], nets[2], model)
+            for name, nets, model in buffer_currents.devices(netlist_text, cell)
+            if "fet" in model and len(nets) == 4]
 
 
 def role_of(drain, gate, source):
