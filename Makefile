@@ -78,12 +78,14 @@ layout: deps
 	done
 
 # Magic's netlists of the drawn blocks, with each MOS's fingers merged back
-# into one instance for simulation speed. The LO driver's narrow fingers and
-# the bias block's unit devices are kept as copies of one finger, whose model
-# bin is the right one. The LO driver's own configuration signs off on the
-# merged netlist, so its extraction empties that entry to take Magic's.
-MERGED     := savor_term_switch savor_mixer savor_buffer savor_lo_driver savor_if_amp savor_bias
-COPIES     := savor_lo_driver savor_bias
+# into one instance for simulation speed. The LO driver's narrow fingers, the
+# bias block's unit devices and the decoupling's capacitor fingers are kept as
+# copies of one finger, whose model bin is the right one. The LO driver's own
+# configuration signs off on the merged netlist, so its extraction empties
+# that entry to take Magic's.
+MERGED     := savor_term_switch savor_mixer savor_buffer savor_lo_driver savor_if_amp savor_bias \
+              savor_decap
+COPIES     := savor_lo_driver savor_bias savor_decap
 OWN_MERGED := savor_lo_driver
 
 extract: layout

@@ -4,7 +4,14 @@
 
 import gdstk
 
-from layers import LI, LICON, MCON, MET1, PSDM, TAP
+from layers import (LI, LICON, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, POLY, POLYRES,
+                    NPC, PSDM, TAP)
+
+# cut layer, size, pitch, the metals below and above, enclosure of both
+CUTS = {0: (MCON, 170, 360, LI, MET1, 60),
+        1: (VIA1, 150, 320, MET1, MET2, 85),
+        2: (VIA2, 200, 400, MET2, MET3, 85),
+        3: (VIA3, 200, 400, MET3, MET4, 90)}
 
 
 def spread(start, stop, size, pitch):
@@ -71,3 +78,40 @@ class Drawing:
         for position in spread(start + 120, stop - 120, 170, 360):
             square(MCON, position)
         self.box(MET1, x0, y0, x1, y1)
+
+    def via_array(self, level, x0, y0, x1, y1):
+        """Both metals over a rectangle and the cuts of one level filling it."""
+        cut, size, pitch, lower, upper, enclosure = CUTS[level]
+        self.box(lower, x0, y0, x1, y1)
+        self.box(upper, x0, y0, x1, y1)
+        columns = spread(x0 + enclosure, x1 - enclosure, size, pitch)
+        rows = spread(y0 + enclosure, y1 - enclosure, size, pitch)
+        if not columns or not rows:
+            raise ValueError(f"no cut of level {level} fits in {x1 - x0} x {y1 - y0} nm")
+        for x in columns:
+            for y in rows:
+                self.box(cut, x, y, x + size, y + size)
+        return len(columns) * len(rows)
+
+    def resistor(self, x, y, width, length):
+        """Upright res_high_po with contacted heads, origin at the body's lower-left.
+
+        rpm and psdm are left to the caller, to draw once over an array.
+        """
+        self.box(POLY, x, y - 2080, x + width, y + length + 2080)
+        self.box(POLYRES, x, y, x + width, y + length)
+        self.box(NPC, x - 95, y - 2175, x + width + 95, y + length + 2175)
+        count = (width - 160 - 190) // 710 + 1
+        first = (width - 190 - (count - 1) * 710) // 2
+        first -= first % 5
+        for column in range(count):
+            u = x + first + 710 * column
+            for head in (y - 2000, y + length):
+                self.box(LICON, u, head, u + 190, head + 2000)
+                for step in range(6):
+                    v = head + 10 + 360 * step
+                    self.box(MCON, u + 10, v, u + 180, v + 170)
+        self.box(LI, x, y - 2080, x + width, y + 80)
+        self.box(LI, x, y + length - 80, x + width, y + length + 2080)
+        self.box(MET1, x + 50, y - 2055, x + width - 50, y + 50)
+        self.box(MET1, x + 50, y + length - 50, x + width - 50, y + length + 2055)
