@@ -5,26 +5,31 @@ SAVOR buffer headroom: Vds - Vdsat of every buffer device
 
 .include $ROOT/netlist/savor_rx.spice
 
-vsupply   vdd 0          dc {vdd}
+* one 1.8 V rail, every supply and ground pin behind its package model
+vsupply   supply 0       dc {vdd}
+.include $ROOT/bench/package.spice
 
-* stimulus off, LO parked, top gain code
+* stimulus off, LO parked
 rgen      rfin 0         50
 rlo       lo 0           50
-vlo_en    lo_en 0        dc 0
-vg10      g10 0          dc 0
-vg20      g20 0          dc {vdd}
-vterm     term_en 0      dc 0
+
+* control pins, top gain code, as the control logic holds them
+.include $ROOT/bench/control_cells.spice
+xdrivelo_en   vss vss vss vdd vdd lo_en   sky130_fd_sc_hd__buf_2
+xdriveg10     vss vss vss vdd vdd g10     sky130_fd_sc_hd__buf_2
+xdriveg20     vdd vss vss vdd vdd g20     sky130_fd_sc_hd__buf_2
+xdriveterm_en vss vss vss vdd vdd term_en sky130_fd_sc_hd__buf_2
 
 * electrode in air at the port
 relectrode port electrode 5
-celectrode electrode 0   100f
+celectrode electrode vss 100f
 
 * IF load
-cifp      ifp 0          1p
-cifn      ifn 0          1p
+cifp      ifp vss        1p
+cifn      ifn vss        1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss lo_vdd lo_vss savor_rx
 
 .control
 set num_threads=1

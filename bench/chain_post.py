@@ -35,7 +35,9 @@ def if_phasor(run, rf_hz, lo_hz):
 
 def incident_wave(run, rf_hz, lo_hz):
     """Incident wave phasor at the shorted port, from its voltage and current."""
-    port_volt = tone_phasor(run["time"], run["v(port)"], rf_hz, *WINDOW, others=(lo_hz,))
+    # the short is on the chip's vss, so the port voltage is taken there
+    port = run["v(port)"] - run["v(vss)"]
+    port_volt = tone_phasor(run["time"], port, rf_hz, *WINDOW, others=(lo_hz,))
     port_amp = tone_phasor(run["time"], run["vshort#branch"], rf_hz, *WINDOW, others=(lo_hz,))
     return (port_volt + 50 * port_amp) / 2
 

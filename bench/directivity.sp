@@ -7,28 +7,33 @@ SAVOR directivity: coupler and buffer, matched load against a short
 
 .param short_on=1
 
-vsupply   vdd 0          dc {vdd}
+* one 1.8 V rail, every supply and ground pin behind its package model
+vsupply   supply 0       dc {vdd}
+.include $ROOT/bench/package.spice
 
 * stimulus
 vgen      gen 0          dc 0 ac 1
 rgen      gen rfin       50
 
-* LO parked, lowest gain code
+* LO parked
 rlo       lo 0           50
-vlo_en    lo_en 0        dc 0
-vg10      g10 0          dc 0
-vg20      g20 0          dc 0
-vterm     term_en 0      dc 0
+
+* control pins, lowest gain code, as the control logic holds them
+.include $ROOT/bench/control_cells.spice
+xdrivelo_en   vss vss vss vdd vdd lo_en   sky130_fd_sc_hd__buf_2
+xdriveg10     vss vss vss vdd vdd g10     sky130_fd_sc_hd__buf_2
+xdriveg20     vss vss vss vdd vdd g20     sky130_fd_sc_hd__buf_2
+xdriveterm_en vss vss vss vdd vdd term_en sky130_fd_sc_hd__buf_2
 
 * port: short or 50 ohm
-rport     port 0         {1e-6 + (1-short_on)*50}
+rport     port vss       {1e-6 + (1-short_on)*50}
 
 * IF load
-cifp      ifp 0          1p
-cifn      ifn 0          1p
+cifp      ifp vss        1p
+cifn      ifn vss        1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss lo_vdd lo_vss savor_rx
 
 .control
 set num_threads=1

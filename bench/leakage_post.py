@@ -21,7 +21,8 @@ WINDOW = (60e-9, 160e-9)
 
 def leakage_figures(run):
     """LO power at the port, dBm, and the weaker gate's LO fundamental, V."""
-    volt = tone_phasor(run["time"], run["v(port)"], LO_HZ, *WINDOW, others=(2 * LO_HZ,))
+    port = run["v(port)"] - run["v(vss)"]
+    volt = tone_phasor(run["time"], port, LO_HZ, *WINDOW, others=(2 * LO_HZ,))
     power_w = abs(volt) ** 2 / (2 * 50)
     swing = lo_swing(run["time"], [run["v(xrx.lop)"], run["v(xrx.lon)"]], LO_HZ, *WINDOW)
     with np.errstate(divide="ignore"):

@@ -290,11 +290,11 @@ def chain_deck(header, netlist, points, dc_readings=False):
     if dc_readings:
         # DC resistance at rfin, generator removed, as the chain bench reads it
         lines += ["alterparam dc_reading=1", "reset", "op",
-                  "let rfin_off_ohm = v(rfin)/0.2m", 'echo "rfin_off_ohm = $&rfin_off_ohm"',
+                  "let rfin_off_ohm = (v(rfin) - v(vss))/0.2m", 'echo "rfin_off_ohm = $&rfin_off_ohm"',
                   "alterparam term_on=1", "reset", "op",
-                  "let rfin_on_ohm = v(rfin)/0.2m", 'echo "rfin_on_ohm = $&rfin_on_ohm"',
+                  "let rfin_on_ohm = (v(rfin) - v(vss))/0.2m", 'echo "rfin_on_ohm = $&rfin_on_ohm"',
                   "alterparam dc_reading=0", "alterparam term_on=0"]
-    nodes = "v(ifp) v(ifn) v(port) vshort#branch"
+    nodes = "v(ifp) v(ifn) v(port) v(vss) vshort#branch"
     for index, (rf_hz, lo_hz) in enumerate(points):
         ceiling = max_step(lo_hz)
         lines += [f"alterparam rf_hz={rf_hz:g}", f"alterparam lo_hz={lo_hz:g}",
@@ -307,12 +307,10 @@ def chain_deck(header, netlist, points, dc_readings=False):
 
 
 def compression_deck(header, netlist, levels):
-    text = expand_root((ROOT / "bench" / "compression.sp").read_text())
-    circuit = text.split("\n", 1)[1].split(".control")[0]
-    circuit = circuit.replace(f".include {ROOT / 'netlist' / 'savor_rx.spice'}\n", "")
-    lines = [preamble("SAVOR model: compression points", header, netlist), circuit,
-             CONTROL_HEAD]
-    nodes = "v(ifp) v(ifn) v(port) vshort#branch"
+    circuit = expand_root((ROOT / "bench" / "compression_circuit.spice").read_text())
+    lines = [preamble("SAVOR model: compression points", header, netlist, top=False),
+             f".param rf_hz={RF_HZ:g} lo_hz={LO_HZ:g}", circuit, CONTROL_HEAD]
+    nodes = "v(ifp) v(ifn) v(port) v(vss) vshort#branch"
     for short_on in (1, 0):
         for index, level in enumerate(levels):
             lines += [f"alterparam short_on={short_on}", f"alterparam emf={level:g}", "reset",

@@ -13,14 +13,18 @@ SAVOR noise estimate: .noise with the LO parked in each mixer state
 
 .param lo_on=0 emf=0.065
 
-vsupply   vdd 0          dc {vdd}
+* one 1.8 V rail, every supply and ground pin of each copy behind its own
+* package model
+vsupply   supply 0       dc {vdd}
+.include $ROOT/bench/package.spice
 
 * control pins: top gain code, switch off, LO parked except in the transient
-vlo_en    lo_en 0        dc {vdd*lo_on}
-vlo_en2   lo_en2 0       dc 0
-vg10      g10 0          dc 0
-vg20      g20 0          dc {vdd}
-vterm     term_en 0      dc 0
+.include $ROOT/bench/control_cells.spice
+vlo_en    lo_en_state vss dc {vdd*lo_on}
+xdrivelo_en   lo_en_state vss vss vdd vdd lo_en   sky130_fd_sc_hd__buf_2
+xdriveg10     vss         vss vss vdd vdd g10     sky130_fd_sc_hd__buf_2
+xdriveg20     vdd         vss vss vdd vdd g20     sky130_fd_sc_hd__buf_2
+xdriveterm_en vss         vss vss vdd vdd term_en sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Receiver as built: lop high, lon low
@@ -35,12 +39,12 @@ rgen      gen rfin       50
 vlo       lo_gen 0       dc 0 sin(0 {0.6325*lo_on} 2g)
 rlo       lo_gen lo      50
 vshort    port short_n   dc 0
-rshort    short_n 0      1e-6
-cifp      ifp 0          1p
-cifn      ifn 0          1p
+rshort    short_n vss    1e-6
+cifp      ifp vss        1p
+cifn      ifn vss        1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss lo_vdd lo_vss savor_rx
 
 * ----------------------------------------------------------------------------
 * Same blocks, LO driver outputs crossed at the mixer: lop low, lon high
@@ -52,23 +56,38 @@ xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 vdd 0 savor_rx
 * ideal sources, so neither one's noise reaches the other's outputs. Its own
 * lo_en stays low in the transient.
 
+lsupply2   supply supply2_l    1n
+rsupply2   supply2_l vdd2      0.5
+llosupply2 supply lo_supply2_l 1n
+rlosupply2 lo_supply2_l lo_vdd2 0.5
+lground2   0 ground2_l         1n
+rground2   ground2_l vss2      0.5
+lloground2 0 lo_ground2_l      1n
+rloground2 lo_ground2_l lo_vss2 0.5
+
+xdrivelo_en2   vss2 vss2 vss2 vdd2 vdd2 lo_en2   sky130_fd_sc_hd__buf_2
+xdriveg102     vss2 vss2 vss2 vdd2 vdd2 g102     sky130_fd_sc_hd__buf_2
+xdriveg202     vdd2 vss2 vss2 vdd2 vdd2 g202     sky130_fd_sc_hd__buf_2
+xdriveterm_en2 vss2 vss2 vss2 vdd2 vdd2 term_en2 sky130_fd_sc_hd__buf_2
+
 vgen2     gen2 0         dc 0 ac 1
 rgen2     gen2 rfin2     50
 rlo2      lo2 0          50
 vshort2   port2 short2_n dc 0
-rshort2   short2_n 0     1e-6
-cifp2     ifp2 0         1p
-cifn2     ifn2 0         1p
+rshort2   short2_n vss2  1e-6
+cifp2     ifp2 vss2      1p
+cifn2     ifn2 vss2      1p
 rif2      ifp2 ifn2      10k
 
-xcoupler2 rfin2 port2 ref2 0                              savor_coupler
-xterm2    port2 term_en 0 vdd                             savor_term_switch
-xtermref2 ref2 0 0 vdd                                    savor_term_switch
-xbuffer2  port2 ref2 bufp2 bufn2 vdd 0 ibuf2              savor_buffer
-xmixer2   bufp2 bufn2 lon2 lop2 mixp2 mixn2 vmix2 0       savor_mixer
-xlo2      lo2 lo_en2 lop2 lon2 vdd 0                       savor_lo_driver
-xifamp2   mixp2 mixn2 ifp2 ifn2 g10 g20 vcm2 vdd 0 iif2   savor_if_amp
-xbias2    vdd 0 ibuf2 iif2 vcm2 vmix2                     savor_bias
+xcoupler2 rfin2 port2 ref2 vss2                              savor_coupler
+xterm2    port2 term_en2 vss2 vdd2                           savor_term_switch
+xtermref2 ref2 vss2 vss2 vdd2                                savor_term_switch
+xbuffer2  port2 ref2 bufp2 bufn2 vdd2 vss2 ibuf2             savor_buffer
+xmixer2   bufp2 bufn2 lon2 lop2 mixp2 mixn2 vmix2 vss2       savor_mixer
+xlo2      lo2 lo_en2 lop2 lon2 lo_vdd2 lo_vss2               savor_lo_driver
+xifamp2   mixp2 mixn2 ifp2 ifn2 g102 g202 vcm2 vdd2 vss2 iif2 savor_if_amp
+xbias2    vdd2 vss2 ibuf2 iif2 vcm2 vmix2                    savor_bias
+xdecap2   vdd2 vss2                                          savor_decap
 
 * ----------------------------------------------------------------------------
 * Poly resistor noise check: one bridge unit carrying 10 uA
@@ -104,9 +123,9 @@ wrdata noise_gain_if.txt buffer_parked if_parked buffer_crossed if_crossed
 
 * incident wave at the shorted port to the buffer outputs
 ac lin 3 1.99g 2.01g
-let wave_parked = (v(port) + 50 * i(vshort)) / 2
+let wave_parked = (v(port) - v(vss) + 50 * i(vshort)) / 2
 let buffer_parked = v(xrx.bufp) - v(xrx.bufn)
-let wave_crossed = (v(port2) + 50 * i(vshort2)) / 2
+let wave_crossed = (v(port2) - v(vss2) + 50 * i(vshort2)) / 2
 let buffer_crossed = v(bufp2) - v(bufn2)
 wrdata noise_gain_rf.txt wave_parked buffer_parked wave_crossed buffer_crossed
 
@@ -136,10 +155,10 @@ wrdata noise_check.txt onoise_spectrum
 * conversion gain of the first copy, LO running, -25 dBm incident
 alterparam lo_on=1
 reset
-save v(ifp) v(ifn) v(port) vshort#branch
+save v(ifp) v(ifn) v(port) v(vss) vshort#branch
 tran 5p 300n 0 10p
-linearize v(ifp) v(ifn) v(port) vshort#branch
-wrdata noise_conversion.txt v(ifp) v(ifn) v(port) vshort#branch
+linearize v(ifp) v(ifn) v(port) v(vss) vshort#branch
+wrdata noise_conversion.txt v(ifp) v(ifn) v(port) v(vss) vshort#branch
 .endc
 
 .end

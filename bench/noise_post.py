@@ -89,7 +89,8 @@ def noise_estimate(data, temperature_c):
 
     # conversion gain from the transient, as the chain measures it
     run = data["conversion"]
-    port_volt = tone_phasor(run["time"], run["v(port)"], RF_HZ, *WINDOW, others=(LO_HZ,))
+    port = run["v(port)"] - run["v(vss)"]
+    port_volt = tone_phasor(run["time"], port, RF_HZ, *WINDOW, others=(LO_HZ,))
     port_amp = tone_phasor(run["time"], run["vshort#branch"], RF_HZ, *WINDOW, others=(LO_HZ,))
     incident = abs(port_volt + Z0 * port_amp) / 2
     if not incident > 0:

@@ -5,19 +5,18 @@ SAVOR sequence: savor_ctrl drives the receiver through reset, LO, gain and load
 
 * savor_ctrl runs from its RTL in Icarus through d_cosim (make rtl builds
 * build/rtl/savor_ctrl.vvp). Its outputs reach the pins through bridges with
-* 1 ns edges and 1 kohm, as the other benches drive the control pins.
+* 1 ns edges and the kit buffer cells on the chip's vdd and vss, as the other
+* benches drive the control pins.
 
 .include $ROOT/netlist/savor_rx.spice
 
 .param emf=0.065
 .param reset_off=0.5u lo_request=1u gain_request=14.4u load_request=16.6u
 
-* supply ramp on vdd and lo_vdd, each pin behind its own package model
+* supply ramp on vdd and lo_vdd, every supply and ground pin behind its
+* package model
 vsupply   supply 0       pwl(0 0 0.5u {vdd})
-lsupply   supply supply_l 1n
-rsupply   supply_l vdd   0.5
-llosupply supply lo_supply_l 1n
-rlosupply lo_supply_l lo_vdd 0.5
+.include $ROOT/bench/package.spice
 
 * stimulus 0.11 GHz, -25 dBm incident at a short
 vgen      gen 0          dc 0 sin(0 {emf} 110meg)
@@ -29,14 +28,14 @@ rlo       lo_gen lo      50
 
 * electrode in air at the port
 relectrode port electrode 5
-celectrode electrode 0   100f
+celectrode electrode vss 100f
 
 * IF load
-cifp      ifp 0          1p
-cifn      ifn 0          1p
+cifp      ifp vss        1p
+cifn      ifn vss        1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss lo_vdd lo_vss savor_rx
 
 * ----------------------------------------------------------------------------
 * Back end: 40 MHz clock and requests
@@ -62,10 +61,11 @@ actrl     [dclk drst_n dgain1 dgain0 dload dlo_req] [dg10 dg20 dterm_en dlo_en d
 afromctrl [dg10 dg20 dterm_en dlo_en dready] [g10_out g20_out term_en_out lo_en_out ready] to_pins
 .model to_pins    dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
 
-rg10      g10_out g10          1k
-rg20      g20_out g20          1k
-rterm     term_en_out term_en  1k
-rlo_en    lo_en_out lo_en      1k
+.include $ROOT/bench/control_cells.spice
+xdriveg10     g10_out     vss vss vdd vdd g10     sky130_fd_sc_hd__buf_2
+xdriveg20     g20_out     vss vss vdd vdd g20     sky130_fd_sc_hd__buf_2
+xdriveterm_en term_en_out vss vss vdd vdd term_en sky130_fd_sc_hd__buf_2
+xdrivelo_en   lo_en_out   vss vss vdd vdd lo_en   sky130_fd_sc_hd__buf_2
 cready    ready 0              0.2p
 
 * XSPICE devices make ngspice cut trtol to 1, which took the run past 20 CPU

@@ -7,12 +7,10 @@ SAVOR startup: supply ramps and a late LO, top gain code
 
 .param ramp=1u lo_en_at=0 lo_en_edge=1u lo_amp=0.6325
 
-* supply ramp on vdd and lo_vdd, each pin behind its own package model
+* supply ramp on vdd and lo_vdd, every supply and ground pin behind its
+* package model
 vsupply   supply 0       pwl(0 0 {ramp} {vdd})
-lsupply   supply supply_l 1n
-rsupply   supply_l vdd   0.5
-llosupply supply lo_supply_l 1n
-rlosupply lo_supply_l lo_vdd 0.5
+.include $ROOT/bench/package.spice
 
 * stimulus off behind 50 ohm
 rgen      rfin 0         50
@@ -21,24 +19,25 @@ rgen      rfin 0         50
 vlo       lo_gen 0       dc 0 sin(0 {lo_amp} 100meg)
 rlo       lo_gen lo      50
 
-* control pins: top code with the supply, LO enable as the case sets it
-vlo_en    lo_en_gen 0    pwl(0 0 {lo_en_at} 0 {lo_en_at + lo_en_edge} {vdd})
-rlo_en    lo_en_gen lo_en 1k
-vg10      g10 0          dc 0
-vg20      g20_gen 0      pwl(0 0 {ramp} {vdd})
-rg20      g20_gen g20    1k
-vterm     term_en 0      dc 0
+* control pins from the control logic's cells: top code with the supply,
+* LO enable as the case sets it
+.include $ROOT/bench/control_cells.spice
+vlo_en    lo_en_state vss pwl(0 0 {lo_en_at} 0 {lo_en_at + lo_en_edge} {vdd})
+xdrivelo_en   lo_en_state vss vss vdd vdd lo_en   sky130_fd_sc_hd__buf_2
+xdriveg10     vss         vss vss vdd vdd g10     sky130_fd_sc_hd__buf_2
+xdriveg20     vdd         vss vss vdd vdd g20     sky130_fd_sc_hd__buf_2
+xdriveterm_en vss         vss vss vdd vdd term_en sky130_fd_sc_hd__buf_2
 
 * electrode in air at the port
 relectrode port electrode 5
-celectrode electrode 0   100f
+celectrode electrode vss 100f
 
 * IF load
-cifp      ifp 0          1p
-cifn      ifn 0          1p
+cifp      ifp vss        1p
+cifn      ifn vss        1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss lo_vdd lo_vss savor_rx
 
 * The runs with the LO take a 0.25 ns step limit, which ngspice finishes
 * faster than 1 ns with a 0.1 GHz LO because it rejects fewer steps.

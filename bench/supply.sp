@@ -5,18 +5,15 @@ SAVOR supply: five supply tones to the differential IF, 1 GHz LO
 
 .include $ROOT/netlist/savor_rx.spice
 
-* Five 5 mV tones on the 1.8 V rail, which feeds vdd and lo_vdd, each pin
-* behind its own package model
-vsupply   supply 0       dc {vdd}
-vtone1    tone1 supply   dc 0 sin(0 5m 1meg)
+* Five 5 mV tones on the 1.8 V rail, which feeds vdd and lo_vdd, every
+* supply and ground pin behind its package model
+vsupply   rail 0         dc {vdd}
+vtone1    tone1 rail     dc 0 sin(0 5m 1meg)
 vtone2    tone2 tone1    dc 0 sin(0 5m 2meg)
 vtone5    tone5 tone2    dc 0 sin(0 5m 5meg)
 vtone10   tone10 tone5   dc 0 sin(0 5m 10meg)
-vtone20   tone20 tone10  dc 0 sin(0 5m 20meg)
-lsupply   tone20 supply_l 1n
-rsupply   supply_l vdd   0.5
-llosupply tone20 lo_supply_l 1n
-rlosupply lo_supply_l lo_vdd 0.5
+vtone20   supply tone10  dc 0 sin(0 5m 20meg)
+.include $ROOT/bench/package.spice
 
 * stimulus off behind 50 ohm
 rgen      rfin 0         50
@@ -25,26 +22,23 @@ rgen      rfin 0         50
 vlo       lo_gen 0       dc 0 sin(0 0.6325 1g)
 rlo       lo_gen lo      50
 
-* control pins, top gain code
-vlo_en    lo_en_gen 0    dc {vdd}
-rlo_en    lo_en_gen lo_en 1k
-vg10      g10_gen 0      dc 0
-rg10      g10_gen g10    1k
-vg20      g20_gen 0      dc {vdd}
-rg20      g20_gen g20    1k
-vterm     term_gen 0     dc 0
-rterm     term_gen term_en 1k
+* control pins, top gain code, as the control logic holds them
+.include $ROOT/bench/control_cells.spice
+xdrivelo_en   vdd vss vss vdd vdd lo_en   sky130_fd_sc_hd__buf_2
+xdriveg10     vss vss vss vdd vdd g10     sky130_fd_sc_hd__buf_2
+xdriveg20     vdd vss vss vdd vdd g20     sky130_fd_sc_hd__buf_2
+xdriveterm_en vss vss vss vdd vdd term_en sky130_fd_sc_hd__buf_2
 
 * electrode in air at the port
 relectrode port electrode 5
-celectrode electrode 0   100f
+celectrode electrode vss 100f
 
 * IF load
-cifp      ifp 0          1p
-cifn      ifn 0          1p
+cifp      ifp vss        1p
+cifn      ifn vss        1p
 rif       ifp ifn        10k
 
-xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd 0 lo_vdd 0 savor_rx
+xrx rfin port lo lo_en ifp ifn g10 g20 term_en vdd vss lo_vdd lo_vss savor_rx
 
 .include $ROOT/bench/lo_start.spice
 

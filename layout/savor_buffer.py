@@ -37,6 +37,7 @@ GATEN_LINE    = (-1150, -650)
 
 DEGEN_TOP     = -5600
 LOAD_Y        = 29500
+LOAD_LENGTH   = 2300
 GATE_RES_Y    = -22500
 MIM_SIDE      = 27400
 MIM_IN_Y      = -15000
@@ -527,7 +528,7 @@ for side, bar in (("p", LOADP_BAR), ("n", LOADN_BAR)):
 head = LOAD_WIRE // 2
 for x0, x, side in ((-12180, -9005, "p"), (-5970, -3725, "n"), (240, 3725, "n"),
                     (6450, 9005, "p")):
-    unit = Resistor(x0, LOAD_Y, 5730, 5570, vertical=True)
+    unit = Resistor(x0, LOAD_Y, 5730, LOAD_LENGTH, vertical=True)
     bar = LOADP_BAR if side == "p" else LOADN_BAR
     head_cuts = stack_array(4, x - head, LOAD_Y - 1900, x + head, LOAD_Y - 700)
     box(MET4, x - head, bar[0], x + head, LOAD_Y - 700)
@@ -539,8 +540,8 @@ for x0, x, side in ((-12180, -9005, "p"), (-5970, -3725, "n"), (240, 3725, "n"),
     path(f"load{side} head wire", f"load{side}_unit", 1, "met4", width=LOAD_WIRE)
 
 # vdd enters on the load heads, which carry nearly all of the current
-top_y = LOAD_Y + 5570 + 1000
-plate_y = (LOAD_Y + 5520, LOAD_Y + 9000)
+top_y = LOAD_Y + LOAD_LENGTH + 1000
+plate_y = (LOAD_Y + LOAD_LENGTH - 50, LOAD_Y + 9000)
 box(MET1, -12130, plate_y[0], 12130, plate_y[1])
 path("vdd plate", "supply", 1, "met1", width=plate_y[1] - plate_y[0])
 feed_cuts = stack_array(3, -11600, top_y - 600, -10400, top_y + 600)
@@ -548,8 +549,8 @@ box(MET3, VDD_X - 600, top_y - 250, -10400, top_y + 250)
 feed_cuts.append(via_array(3, VDD_X - 600, top_y - 600, VDD_X + 600, top_y + 600))
 for level, cuts in enumerate(feed_cuts, start=1):
     path("vdd feed to the bias row", BIAS_ROW, 1, f"via{level}", cuts=cuts)
-tap(-13400, LOAD_Y - 2080, -12990, LOAD_Y + 5570 + 2080)
-tap(12990, LOAD_Y - 2080, 13400, LOAD_Y + 5570 + 2080)
+tap(-13400, LOAD_Y - 2080, -12990, LOAD_Y + LOAD_LENGTH + 2080)
+tap(12990, LOAD_Y - 2080, 13400, LOAD_Y + LOAD_LENGTH + 2080)
 
 # ----------------------------------------------------------------------------
 # Coupling capacitors
@@ -618,7 +619,7 @@ def up_from(x, y, net):
 resistor_y = ROW_TOP - 2000
 divider = []
 x = -56000
-for length in (13000, 9000, 5400):
+for length in (11000, 11500, 4900):
     divider.append(Resistor(x + 2080, resistor_y, 690, length))
     x += length + 4160 + 600
 for left, right in zip(divider, divider[1:]):

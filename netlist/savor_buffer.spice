@@ -23,9 +23,9 @@ xpcascode   cbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=48  l=0.5  
 xreplicapair     gbias  gbias  tailref   vss  sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ pair density
 xreplicacascode  cbias  cbias  drainref  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58  $ cascode density
 
-xdividertop      vdd       drainref  vss  sky130_fd_pr__res_high_po  w=0.69  l=13   $ 6.7 kohm
-xdividermid      drainref  tailref   vss  sky130_fd_pr__res_high_po  w=0.69  l=9    $ 4.8 kohm, pair drain room for 0.3 V of CM
-xdividerbottom   tailref   vss       vss  sky130_fd_pr__res_high_po  w=0.69  l=5.4  $ 3.1 kohm, tail 0.4 V at ss_cold
+xdividertop      vdd       drainref  vss  sky130_fd_pr__res_high_po  w=0.69  l=11   $ 5.7 kohm
+xdividermid      drainref  tailref   vss  sky130_fd_pr__res_high_po  w=0.69  l=11.5 $ 6.0 kohm, pair drain room for 0.3 V of CM
+xdividerbottom   tailref   vss       vss  sky130_fd_pr__res_high_po  w=0.69  l=4.9  $ 2.8 kohm, tail 0.36 V at ss_cold
 
 * ----------------------------------------------------------------------------
 * Input coupling and gate bias
@@ -62,10 +62,10 @@ xtailn      sourcen  bias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=72  l=0.25  
 xcascodep   loadp  cbias  drainp  vss  sky130_fd_pr__nfet_01v8_lvt  w=360  l=0.15  nf=36  ad=52.2  as=52.2  pd=370.4  ps=370.4  $ low Vgs for pair headroom
 xcascoden   loadn  cbias  drainn  vss  sky130_fd_pr__nfet_01v8_lvt  w=360  l=0.15  nf=36  ad=52.2  as=52.2  pd=370.4  ps=370.4
 
-xrloadp1    vdd  loadp  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.57  $ 388 ohm, two give vdd - 0.35 V
-xrloadp2    vdd  loadp  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.57
-xrloadn1    vdd  loadn  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.57
-xrloadn2    vdd  loadn  vss  sky130_fd_pr__res_high_po  w=5.73  l=5.57
+xrloadp1    vdd  loadp  vss  sky130_fd_pr__res_high_po  w=5.73  l=2.3  $ 203 ohm, two give vdd - 0.18 V and keep the mixer out of compression
+xrloadp2    vdd  loadp  vss  sky130_fd_pr__res_high_po  w=5.73  l=2.3
+xrloadn1    vdd  loadn  vss  sky130_fd_pr__res_high_po  w=5.73  l=2.3
+xrloadn2    vdd  loadn  vss  sky130_fd_pr__res_high_po  w=5.73  l=2.3
 
 * ----------------------------------------------------------------------------
 * Output coupling

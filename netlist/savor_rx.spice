@@ -24,4 +24,7 @@ xlo       lo lo_en lop lon lo_vdd lo_vss             savor_lo_driver
 * references
 xbias     vdd vss ibuf iif vcm vmix                  savor_bias
 
+* damped decoupling of the core supply behind the package
+xdecap    vdd vss                                    savor_decap
+
 .ends savor_rx

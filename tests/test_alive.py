@@ -136,11 +136,12 @@ def gates(time, frequency, amplitude):
     return VDD / 2 + amplitude * np.cos(phase), VDD / 2 - amplitude * np.cos(phase)
 
 
-def leakage_run(port_volt=1e-3, swing=1.1):
+def leakage_run(port_volt=1e-3, swing=1.1, bounce=0.0):
     time = np.arange(0, 160e-9, 5e-12)
     lop, lon = gates(time, 2e9, swing)
-    return {"time": time, "v(port)": port_volt * np.sin(2 * np.pi * 2e9 * time),
-            "v(xrx.lop)": lop, "v(xrx.lon)": lon}
+    ground = bounce * np.cos(2 * np.pi * 2e9 * time)
+    return {"time": time, "v(port)": ground + port_volt * np.sin(2 * np.pi * 2e9 * time),
+            "v(vss)": ground, "v(xrx.lop)": lop, "v(xrx.lon)": lon}
 
 
 def test_leakage_known_power():
@@ -150,6 +151,12 @@ def test_leakage_known_power():
     assert lo_dbm == pytest.approx(-50.0, abs=0.01)
     assert swing == pytest.approx(1.1, rel=1e-3)
     assert leakage_figures(leakage_run(2e-3))[0] == pytest.approx(-43.98, abs=0.01)
+
+
+def test_leakage_taken_against_chip_ground():
+    from leakage_post import leakage_figures
+    # 3 mV of LO on the chip's vss under the port's load is no leakage into it
+    assert leakage_figures(leakage_run(1e-3, bounce=3e-3))[0] == pytest.approx(-50.0, abs=0.01)
 
 
 def run_post(module, run, name, tmp_path, monkeypatch, capsys):

@@ -312,7 +312,7 @@ def test_transistor_gain_from_synthetic_chain():
     rf_hz, lo_hz = 2.01e9, 2.0e9
     time = np.arange(0, 300e-9, 10e-12)
     amp = 0.7e-3
-    run = {"time": time, "v(port)": np.zeros_like(time),
+    run = {"time": time, "v(port)": np.zeros_like(time), "v(vss)": np.zeros_like(time),
            "vshort#branch": amp * np.cos(2 * np.pi * rf_hz * time),
            "v(ifp)": 0.5 + 3.0 * 25 * amp * np.cos(2 * np.pi * 10e6 * time + 0.3) / 2,
            "v(ifn)": 0.5 - 3.0 * 25 * amp * np.cos(2 * np.pi * 10e6 * time + 0.3) / 2}
@@ -415,7 +415,7 @@ def synthetic_chain(gain_db, rf_hz=2.01e9):
     time = np.arange(0, 300e-9, 10e-12)
     amp = 0.7e-3
     swing = 10 ** (gain_db / 20) * 25 * amp * np.cos(2 * np.pi * 10e6 * time)
-    return {"time": time, "v(port)": np.zeros_like(time),
+    return {"time": time, "v(port)": np.zeros_like(time), "v(vss)": np.zeros_like(time),
             "vshort#branch": amp * np.cos(2 * np.pi * rf_hz * time),
             "v(ifp)": 0.5 + swing / 2, "v(ifn)": 0.5 - swing / 2}
 

@@ -23,11 +23,14 @@ def conversion_run(gain, incident=0.02):
     rf, lo = 2.01e9, 2.0e9
     differential = np.real(gain * incident * np.exp(2j * np.pi * (rf - lo) * time))
     differential = differential + 0.01 * np.cos(2 * np.pi * lo * time)
-    # a short: no port voltage, and the current carries twice the wave
+    # a short on the bouncing chip vss: no port voltage against it, and the
+    # current carries twice the wave
+    ground = 0.01 * np.cos(2 * np.pi * rf * time + 0.4)
     return {"time": time,
             "v(ifp)": 0.5 + differential / 2,
             "v(ifn)": 0.5 - differential / 2,
-            "v(port)": np.zeros_like(time),
+            "v(port)": ground,
+            "v(vss)": ground,
             "vshort#branch": np.real(2 * incident / 50 * np.exp(2j * np.pi * rf * time))}
 
 
