@@ -8,7 +8,7 @@ CORNERS  := tt ss_cold ff_hot
 BENCHES  := directivity chain compression supply leakage termination stability startup
 PYTHON   ?= python3
 
-.PHONY: deps chain test pytest signoff layout extract rtl logic flow noise model-sweep plots pictures crossed leakage-seeds load-step dc latch cputime currents lock
+.PHONY: deps chain test pytest signoff layout extract rtl logic flow noise model-sweep compression-peak plots pictures crossed leakage-seeds load-step dc latch cputime currents lock
 
 # ----------------------------------------------------------------------------
 # Chain at the typical corner
@@ -168,6 +168,12 @@ model-sweep: extract
 	signoff sim signoff/outside/savor_model_sweep.toml model_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(MODEL_SWEEP)
 	$(PYTHON) doc/plots/conversion_gain.py $(MODEL_SWEEP)/spec/model_sweep
 	$(PYTHON) doc/plots/compression.py $(MODEL_SWEEP)/spec/model_sweep
+
+# compression where the core supply's impedance peaks, on the schematic and
+# on the extracted blocks
+compression-peak: extract
+	signoff sim signoff/savor_schematic.toml compression_peak --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/compression_peak/schematic
+	signoff sim signoff/savor_cases.toml compression_peak --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/compression_peak/extracted
 
 # datasheet plots: directivity from a sign-off run, and the electrode
 # corrected across the band in each corner folder of a model sweep

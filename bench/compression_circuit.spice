@@ -28,6 +28,11 @@ xdriveg10     vss vss vss vdd vdd g10     sky130_fd_sc_hd__buf_2
 xdriveg20     vss vss vss vdd vdd g20     sky130_fd_sc_hd__buf_2
 xdriveterm_en vss vss vss vdd vdd term_en sky130_fd_sc_hd__buf_2
 
+* Without a hint at the cells' inner nodes, the operating point on the
+* schematic at ss_cold fell back to a transient one at every level.
+.nodeset v(xdrivelo_en.a_27_47#)=0 v(xdriveg10.a_27_47#)={vdd}
++ v(xdriveg20.a_27_47#)={vdd} v(xdriveterm_en.a_27_47#)={vdd}
+
 * port: short with current sense, or open, on the chip's vss
 vshort    port short_n   dc 0
 rshort    short_n vss    {1e-6 + (1-short_on)*1e12}

@@ -74,6 +74,11 @@ cready    ready 0              0.2p
 * and 0.25 ns leaves 1e-4, at less CPU.
 .option xtrtol=7
 
+* With vss behind the package, trapezoidal integration at this step rang on
+* the grounds' fast mode and scattered the IF phasor by 1 %. Gear damps it,
+* for about 1.7 times the CPU.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

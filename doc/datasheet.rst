@@ -19,6 +19,10 @@ a double-balanced passive nfet ring mixer, which an inverter-chain LO driver
 switches rail to rail. The 10 MHz IF is amplified by a fully differential
 amplifier with 0, 10 and 20 dB codes. A 50 ohm shunt switch at the test port
 is the calibration load standard, and a constant-gm block biases the receiver.
+A damped decoupling block, 100 pF behind 4 ohm between vdd and vss, keeps the
+core supply's impedance behind the package near 6 ohm at most across the
+band, where the core's own capacitance would resonate with the bond wires
+near 2.1 GHz.
 
 The stimulus and LO are coherent and 10 MHz apart, so the IF phasor of each
 measurement carries the phase of the reflection. Three standards of known,
@@ -130,9 +134,12 @@ figure of section 3 holds over them unless its row names a corner.
 
 The corners are tt (tt devices, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low resistors
-and capacitors). The benches feed vdd and lo_vdd from one source, each
-through its own 1 nH and 0.5 ohm, where the LO runs. The leakage bench also
-returns vss and lo_vss to the board ground through 1 nH and 0.5 ohm each.
+and capacitors). Every receiver bench feeds vdd and lo_vdd from one source
+and returns vss and lo_vss to the board's ground, each pin through its own
+package model of 1 nH and 0.5 ohm. The port's loads and standards and the IF
+load return to the chip's vss, against which the port voltage is taken, and
+a kit buffer cell (sky130_fd_sc_hd__buf_2) on the chip's vdd and vss drives
+each control pin, as the control logic's flops would.
 The electrode is 5 ohm in series with 100 fF in air, or with 200 fF beside
 2 kohm with a sample.
 
@@ -142,8 +149,9 @@ The electrode is 5 ohm in series with 100 fF in air, or with 200 fF beside
 Every block is drawn, and every receiver row simulates the extracted
 layouts: Magic's capacitance-only netlists, with the fingers of each MOS
 merged back into one instance, or into copies of one finger for the LO
-driver and the bias block (``make extract``). The coupler is simulated as
-Magic writes it. Model figures come from the numpy model of section 4, whose
+driver, the bias block and the decoupling block (``make extract``). The
+coupler is simulated as Magic writes it, and the kit's buffer cells that
+drive the control pins from the kit's SPICE netlist. Model figures come from the numpy model of section 4, whose
 block terms are simulated on the same netlists. Every figure of this section
 comes from one run of .ci/run of commit 87d17bd in a clean clone on 8 cores
 (1368 s of wall time, 137 CPU minutes), and the mismatch rows run on fixed
@@ -349,12 +357,14 @@ from the directivity runs of that CI run (``make plots``).
 
 Each drawn block has a configuration of its own, with the three corners and
 a row from its budget in the plan, judged on the extracted block alone. All
-seven end SIGNOFF PASS in the run of section 3. The LO driver's row drives it
+eight end SIGNOFF PASS in the run of section 3. The LO driver's row drives it
 at 2 GHz and 0 dBm into the mixer's four switch gates and its extracted LO
 lines. The IF amplifier's row holds it alone at the top code on five fixed
 mismatch seeds, with its inputs returned to vcm through the mixer's bleed
 resistors and a 20 uA bias current from the bench. The bias block's rows
-sink each output into the diode that receives it in the receiver.
+sink each output into the diode that receives it in the receiver. The
+decoupling block's rows read its series capacitance and resistance at
+100 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -751,6 +761,12 @@ The top level is not drawn yet.
        row in p-taps, the vcm and vmix dividers beside their MIM units, and
        24 MOS units holding pb to vdd under the capacitors
      - 14233
+   * - savor_decap
+     - two rows of 16 damping units (res_high_po, w 5.73, l 1 um) with their
+       vdd heads back to back, 448 MOS capacitor fingers (w 14, l 2 um) in
+       four pairs of rows with each gate contacted at both ends, damp on a
+       met3 plane, vss and vdd on met4 planes, one p-tap ring on vss
+     - 18008
 
 The coupler's pins connect at one point each, a 2 x 2 um pad at the centre
 of its spine, and the level above must connect there, because the spines
@@ -827,6 +843,9 @@ worst uses 67 % of its limit.
    :width: 45 %
 
 .. image:: savor_bias_layout.png
+   :width: 45 %
+
+.. image:: savor_decap_layout.png
    :width: 45 %
 
 9. Misses and estimates

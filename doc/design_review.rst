@@ -511,6 +511,13 @@ list, and run from a clean clone. Two findings were added to the plan.
      - A virtual environment under build/ first on the path of every recipe.
      - Not built yet. This machine and CI use a Python that accepts the
        install.
+   * - 34
+     - Behind the package, the core supply resonated near 2.1 GHz. Open-port
+       P1dB -10.75 dBm at ss_cold.
+     - misses a row
+     - Damped decoupling and 101 ohm buffer loads.
+     - Compression rows at 2.01 and 0.41 GHz, schematic and extracted, and
+       the core supply's peak row.
 
 7. Simulation cost
 ------------------

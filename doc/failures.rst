@@ -782,3 +782,34 @@ read -353.88, -266.07 and 154.88 deg, the last an interpolation across a
 notch at the unity crossing. Both rows fail as planted, but a differential
 figure beside a CM margin below zero is not a measurement of the
 differential loop alone.
+
+78. Core supply resonance hidden by an ideal ground
+---------------------------------------------------
+
+The compression bench fed vdd and lo_vdd through the package model but tied
+vss and lo_vss to node 0 and returned the port's short there. With every
+supply and ground pin behind 1 nH and 0.5 ohm, the core's own 2.8 pF between
+vdd and vss resonated near 2.1 GHz (110 ohm at tt), and the stimulus current
+that the bridge returns into vss drove it. On the schematic the open port
+then compressed 1 dB at -6.65 dBm at tt and -10.75 dBm at ss_cold, against
+-6 dBm. A damped decoupling block (savor_decap, 100 pF behind 4 ohm) holds
+the core supply's peak to about 5.6 ohm near 0.4 GHz. Every receiver bench
+now puts all four pins behind the package model, returns its port and IF
+loads to the chip's vss, and drives the control pins from kit buffer cells
+on the chip's rails.
+
+79. Open-port compression at ss_cold behind the package
+-------------------------------------------------------
+
+With the decoupling in place, the open port at ss_cold still compressed 1 dB
+at -6.42 dBm on the schematic (-5.86 dBm extracted), with the package adding
+about 0.2 dB against ideal grounds. The buffer compressed 0.9 dB at -4 dBm,
+where the large common-mode swing of an open port pushes its pair towards
+triode, and the mixer another 0.9 dB. Raising the tail and drain reference
+together made it worse (1.67 against 1.40 dB at -4 dBm), and 25 % more tail
+current made it worse again (1.47 dB), so the pair's drain room, not the
+tail's slewing, sets the limit. Halving the buffer's load to 101 ohm a side
+takes the mixer's share to about 0.3 dB, and moving the divider's tap up by
+0.1 V at ss_cold gives the pair more drain room. The open port at ss_cold
+then compresses 1 dB at about -4.8 dBm on the schematic, for 3.9 dB less
+conversion gain.

@@ -10,7 +10,9 @@ cascoded, source-degenerated nfet buffer isolates the bridge from a
 double-balanced passive nfet ring mixer, which an inverter-chain LO driver
 switches rail to rail. The 10 MHz IF goes to a fully differential amplifier
 with 0, 10 and 20 dB codes. A 50 ohm shunt switch at the test port is the
-calibration load standard, and a constant-gm block biases the receiver.
+calibration load standard, and a constant-gm block biases the receiver. A
+damped decoupling block, 100 pF behind 4 ohm, keeps the core supply from
+resonating with the bond wires inside the band.
 
 The stimulus and LO are coherent and 10 MHz apart, so the IF phasor of each
 measurement carries the reflection's phase. Three standards remove the
@@ -35,7 +37,8 @@ known on an untrimmed chip.
                                      | lop, lon            | g10, g20
                                +-----+-----+
                      lo -------| LO driver |-- lo_en     bias block feeds all
-                               +-----------+
+                               +-----------+             damped decoupling on
+                                                         vdd and vss
 ```
 
 ## 1. Results
