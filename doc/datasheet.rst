@@ -153,8 +153,8 @@ driver, the bias block and the decoupling block (``make extract``). The
 coupler is simulated as Magic writes it, and the kit's buffer cells that
 drive the control pins from the kit's SPICE netlist. Model figures come from the numpy model of section 4, whose
 block terms are simulated on the same netlists. Every figure of this section
-comes from one run of .ci/run of commit 87d17bd in a clean clone on 8 cores
-(1368 s of wall time, 137 CPU minutes), and the mismatch rows run on fixed
+comes from one run of .ci/run of commit 68650ef in a clean clone on 8 cores
+(2969 s of wall time, 223 CPU minutes), and the mismatch rows run on fixed
 seeds. The start-up, leakage and supply benches withhold their figure when
 the circuit is not alive: a final bias or common-mode level outside its
 window, an LO below 0.9 V at the mixer gates, or an IF common mode more than
@@ -176,53 +176,58 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      - Source
    * - Directivity, 0.1 to 2 GHz, matched load against a short
      - >= 20 dB
-     - 43.15 dB
-     - 24.40 dB (ff_hot)
+     - 43.21 dB
+     - 24.34 dB (ff_hot)
      - extracted
    * - Directivity, 20 mismatch seeds at tt
      - >= 20 dB
      -
-     - 39.65 dB (seed 4)
+     - 38.12 dB (seed 1)
      - extracted
    * - Directivity, stretch
      - >= 25 dB
-     - 43.15 dB
-     - 24.40 dB (ff_hot), missed
+     - 43.21 dB
+     - 24.34 dB (ff_hot), missed
      - extracted
    * - Corrected reflection error of the electrode, tt
      - <= 0.02
-     - 0.00016
+     - 0.00139
      -
      - extracted
    * - Corrected reflection error of the electrode
      - <= 0.02
-     - 0.00016
-     - 0.00139 (ff_hot)
+     - 0.00139
+     - 0.00156 (ss_cold)
      - extracted
    * - Conversion gain at 2 GHz, short, top code
      - >= 8 dB
-     - 16.62 dB
-     - 14.59 dB (ff_hot)
+     - 12.72 dB
+     - 10.50 dB (ff_hot)
      - extracted
-   * - Input 1 dB compression, lowest code (short, open)
+   * - Input 1 dB compression, lowest code, 2.01 GHz (short, open)
      - >= -6 dBm
-     - -3.54 dBm (open)
-     - -5.51 dBm (ss_cold, open)
+     - -2.52 dBm (open)
+     - -4.25 dBm (ss_cold, open)
      - extracted
+   * - Input 1 dB compression, lowest code, 2.01 GHz (short, open)
+     - >= -6 dBm
+     - -2.39 dBm (open)
+     - -4.86 dBm (ss_cold, open)
+     - schematic
    * - Supply to IF gain, 1 to 20 MHz, top code, 5 seeds a corner
      - <= -20 dB
-     - -36.47 dB (seed 4)
-     - -33.15 dB (ss_cold, seed 1)
+     - -32.60 dB (seed 3)
+     - -29.97 dB (ss_cold, seed 3)
      - extracted
-   * - LO leakage at the port, 2 GHz LO, stimulus off, package models
+   * - LO leakage at the port, 2 GHz LO, stimulus off
      - <= -45 dBm
-     - -65.46 dBm
-     - -63.74 dBm (ff_hot)
+     - -66.81 dBm
+     - -66.42 dBm (ff_hot)
      - extracted, no wiring between blocks
    * - LO leakage, stretch
      - <= -55 dBm
-     - -65.46 dBm
-     - -63.74 dBm (ff_hot)
+     - -66.81 dBm
+     - -66.42 dBm (ff_hot)
      - extracted, no wiring between blocks
    * - Return loss into the termination switch when on, to 2 GHz
      - >= 15 dB
@@ -231,28 +236,28 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      - extracted switch
    * - Supply power, 2 GHz LO
      - <= 25 mW
-     - 17.65 mW
+     - 17.56 mW
      -
      - extracted
    * - IF amplifier differential phase margin, every code
      - >= 45 deg
-     - 53.94 deg
-     - 51.00 deg (ff_hot)
+     - 54.09 deg
+     - 51.15 deg (ff_hot)
      - extracted
    * - IF amplifier common-mode phase margin, every code
      - >= 45 deg
-     - 52.31 deg
-     - 50.86 deg (ss_cold)
+     - 52.52 deg
+     - 51.09 deg (ss_cold)
      - extracted
    * - Start-up settling, supply ramps and a late LO
      - <= 10 us
-     - 0.95 us
-     - 2.15 us (ss_cold)
+     - 0.91 us
+     - 2.14 us (ss_cold)
      - extracted
    * - Model conversion gain against the transistors, 2 GHz
      - <= 1 dB
-     - 0.012 dB
-     - 0.017 dB (ff_hot)
+     - 0.004 dB
+     - 0.028 dB (ss_cold)
      - model and extracted
    * - Control logic bench failures
      - 0
@@ -280,21 +285,29 @@ tt, and the worst value over tt, ss_cold and ff_hot with its corner.
      -
      - routed logic
 
-Directivity at ss_cold and ff_hot reads 24.68 and 24.40 dB with the bridge
+Directivity at ss_cold and ff_hot reads 24.67 and 24.34 dB with the bridge
 centred. Extraction gives capacitance only. With the coupler's estimated
 wiring in series (section 8), the same bench read 39.87, 24.24 and
 25.01 dB at tt, ss_cold and ff_hot on the tree of commit 9553079, which is
-the estimate for silicon. The leakage bench returns vdd, lo_vdd, vss and
-lo_vss each through 1 nH and 0.5 ohm, with the LO driver on its own lo_vdd
-and lo_vss. The wiring between blocks is not drawn, so its coupling is in no
-figure (section 9). Start-up is slower than before the bias block's pb line
-was decoupled to vdd (failure note 75), and compression at ss_cold with an
-open has 0.49 dB of margin.
+the estimate for silicon. The LO driver has its own lo_vdd and lo_vss. The
+wiring between blocks is not drawn, so its coupling is in no figure
+(section 9). The specification judges compression on the schematic, which
+signoff/savor_schematic.toml runs with the same bench. An open port at
+ss_cold sets it, where the common-mode swing pushes the buffer's pair towards
+triode. The 1 dB point is interpolated between four levels (about -20, -9,
+-5 and -2 dBm), and a port that has not compressed by the top level reads
+as that level (the short at every corner, and the open at ff_hot). Compression where the core supply's impedance
+peaks, at 0.41 GHz, runs outside CI (``make compression-peak``, tree of
+commit 90ea413, with levels of about -20, -5, -2 and +2 dBm): the worst is
+-3.99 dBm on the schematic and -3.89 dBm extracted, both at ss_cold with an
+open.
 
-The project adds the rows below, in signoff/savor.toml (model) and
-signoff/savor_cases.toml (the others), from the same run. ss_hot_low is ss
-devices, low resistors and capacitors, 85 C and 1.62 V, the case that no
-locked corner runs.
+The project adds the rows below, in signoff/savor.toml (model),
+signoff/savor_schematic.toml (schematic) and signoff/savor_cases.toml (the
+others), from the same run. ss_hot_low is ss devices, low resistors and
+capacitors, 85 C and 1.62 V, the case that no locked corner runs. The core
+supply's peak is the largest impedance between the chip's vdd and vss,
+behind the package, from 0.1 to 2.01 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -307,32 +320,32 @@ locked corner runs.
      - Source
    * - Model conversion gain at 2 GHz, top code
      - >= 8 dB
-     - 16.67 dB
-     - 14.60 dB (ff_hot)
+     - 12.70 dB
+     - 10.47 dB (ff_hot)
      - model
    * - Corrected error, 0.11 GHz stimulus, 0.1 GHz LO
      - <= 0.02
-     - 0.00268
-     - 0.00452 (ff_hot)
+     - 0.00131
+     - 0.00395 (ss_cold)
      - extracted
    * - Corrected error, ss_hot_low
      - <= 0.02
      -
-     - 0.00074
+     - 0.00094
      - extracted
    * - Conversion gain, ss_hot_low
      - >= 8 dB
      -
-     - 14.92 dB
+     - 10.78 dB
      - extracted
    * - Start-up settling, ss_hot_low
      - <= 10 us
      -
-     - 1.38 us
+     - 1.39 us
      - extracted
    * - IF reading settled before each rise of ready, savor_ctrl driving
      - <= 1 %
-     - 0.42 %
+     - 0.15 %
      -
      - extracted
    * - Rises of ready in that run
@@ -340,6 +353,16 @@ locked corner runs.
      - 3
      -
      - extracted
+   * - Core supply's peak impedance
+     - <= 10 ohm
+     - 5.39 ohm
+     - 5.51 ohm (ff_hot)
+     - extracted
+   * - Core supply's peak impedance
+     - <= 10 ohm
+     - 5.55 ohm
+     - 5.70 ohm (ff_hot)
+     - schematic
 
 The receiver also ran outside CI at six crossed corners of supply,
 temperature and passives (``make crossed``, doc/crossed_corners.rst). Every
@@ -392,8 +415,8 @@ decoupling block's rows read its series capacitance and resistance at
    * - savor_buffer
      - Common mode to differential, 2 GHz
      - <= -50 dB
-     - -70.1 dB
-     - -69.1 dB (ss_cold)
+     - -74.2 dB
+     - -72.9 dB (ff_hot)
    * - savor_lo_driver
      - lop to lon crossing skew, worse edge, 2 GHz, 0 dBm
      - <= 5 ps
@@ -414,6 +437,16 @@ decoupling block's rows read its series capacitance and resistance at
      - <= 29 uA
      - 20.29 uA
      - 28.84 uA (ff_hot)
+   * - savor_decap
+     - Series capacitance at 100 MHz
+     - >= 90 pF
+     - 103.95 pF
+     - 103.85 pF (ss_cold)
+   * - savor_decap
+     - Series resistance at 100 MHz
+     - 3 to 5.5 ohm
+     - 4.04 ohm
+     - 4.50 ohm (ss_cold), 3.56 ohm (ff_hot)
 
 The receiver model (model/savor/receiver.py) cascades the block terms below,
 each taken from its own simulation at the corner by the model bench
@@ -445,49 +478,50 @@ simulations of the extracted blocks, the run of section 3).
      - -2.69
      - -4.65
    * - Buffer, open-circuit differential gain (dB)
-     - 5.49
-     - 5.70
-     - 5.01
+     - 0.82
+     - 1.24
+     - 0.19
    * - Buffer differential output impedance (ohm)
-     - 280 - j216
-     - 289 - j241
-     - 261 - j189
+     - 182 - j105
+     - 198 - j113
+     - 163 - j98
    * - Running ring's differential input impedance (ohm)
-     - 541 - j175
-     - 735 - j327
-     - 490 - j130
+     - 510 - j151
+     - 721 - j297
+     - 456 - j111
    * - Loading of the buffer by the ring (dB)
-     - -4.08
-     - -3.26
-     - -4.13
+     - -2.84
+     - -2.21
+     - -2.87
    * - Buffer common mode to differential, open circuit (dB)
-     - -70.6
-     - -70.2
-     - -70.5
+     - -75.0
+     - -75.8
+     - -73.5
    * - Mixer, ring input to IF amplifier pins (dB)
-     - -0.50
-     - -0.93
-     - -0.61
+     - -1.02
+     - -1.33
+     - -1.18
    * - IF amplifier, codes 0, 10, 20 (dB)
      - 0.04, 9.93, 19.31
      - 0.11, 10.01, 19.30
      - -0.07, 9.79, 18.97
    * - Conversion gain, codes 0, 10, 20 (dB)
-     - -2.61, 7.29, 16.67
-     - -1.07, 8.83, 18.12
-     - -4.45, 5.41, 14.60
+     - -6.57, 3.32, 12.70
+     - -4.89, 5.01, 14.30
+     - -8.58, 1.28, 10.47
    * - Raw directivity, worst over 0.1 to 2 GHz (dB)
-     - 43.04
-     - 24.67
+     - 43.12
+     - 24.66
      - 24.50
 
 ``make model-sweep`` runs the model across the band and its full compression
 curve at each corner, beside transistor points that the same run simulates
-(signoff/outside/savor_model_sweep.toml, outside CI, run at commit 1a5f0e4).
+(signoff/outside/savor_model_sweep.toml, outside CI, run on the tree of
+commit 90ea413).
 The mixer terms are simulated at 0.11, 0.5, 1.0 and 2.01 GHz only, and the
 transistors are also run at 0.26 and 1.51 GHz, where the model interpolates
 them. The table gives the model's conversion gain at the top code less the
-transistors', in dB (model, and extracted core).
+transistors', in dB (model, and every block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -499,34 +533,34 @@ transistors', in dB (model, and extracted core).
      - ff_hot
    * - 0.11 GHz
      - simulated
-     - +0.077
-     - +0.030
-     - +0.108
+     - +0.116
+     - +0.042
+     - +0.169
    * - 0.26 GHz
      - interpolated
-     - +0.039
-     - +0.067
-     - -0.043
+     - -0.096
+     - -0.044
+     - -0.102
    * - 0.5 GHz
      - simulated
-     - +0.022
-     - +0.030
-     - +0.008
+     - -0.001
+     - -0.005
+     - +0.016
    * - 1.0 GHz
      - simulated
-     - -0.004
-     - +0.019
-     - +0.014
+     - -0.034
+     - -0.002
+     - +0.008
    * - 1.51 GHz
      - interpolated
-     - -0.008
-     - +0.036
-     - +0.001
+     - +0.059
+     - +0.091
+     - +0.054
    * - 2.01 GHz
      - simulated
-     - -0.013
-     - -0.009
-     - +0.031
+     - +0.004
+     - +0.028
+     - +0.016
 
 At 0.11 GHz the mixer deck's IF load is exact only at 10 MHz, while the
 amplifier's input impedance at the harmonics of a 0.1 GHz LO also matters,
@@ -541,14 +575,14 @@ code, P1dB in dBm, short and open, same run).
      - tt
      - ss_cold
      - ff_hot
-   * - Transistors (extracted core, seven levels)
-     - 2.92 / -3.26
-     - 0.05 / -5.17
-     - 5.77 / -1.70
+   * - Transistors (every block extracted, seven levels)
+     - 2.66 / -2.47
+     - -0.16 / -4.36
+     - 5.93 / -1.14
    * - Model
-     - 3.83 / -1.38
-     - 1.80 / -2.72
-     - 6.26 / -0.35
+     - 3.68 / -0.53
+     - 1.52 / -2.34
+     - 6.20 / 0.97
 
 .. image:: conversion_gain.png
 
@@ -649,7 +683,7 @@ The chain bench applies exactly this correction to the transistors at
 and function_low_band in section 3). Across the band, bench/correct_band.py
 corrects the model's raw readings of the electrode with the true load
 standard taken from the simulated switch admittance. On the model sweep of
-section 4 the worst corrected error is 1.56e-4, 2.12e-4 and 2.10e-4 at tt,
+section 4 the worst corrected error is 2.33e-4, 2.95e-4 and 2.52e-4 at tt,
 ss_cold and ff_hot, at 2 GHz (``make plots``, model).
 
 .. image:: corrected_electrode.png
@@ -670,9 +704,9 @@ mixer, and flicker noise chopped by the mixer. Every poly resistor was
 checked to make its thermal noise (one bridge unit reads 1.000 x sqrt(4kTR)).
 
 The table gives the estimate at the three corners, from ``make noise`` run
-on the tree of commit 10d032d (extracted core, top gain code, short at the
-port). The noise figure
-estimate includes the 50 ohm generator's own noise.
+on the tree of commit 90ea413 (every block extracted, top gain code, short at
+the port). The noise figure estimate includes the 50 ohm generator's own
+noise.
 
 .. list-table::
    :header-rows: 1
@@ -682,33 +716,36 @@ estimate includes the 50 ohm generator's own noise.
      - ss_cold
      - ff_hot
    * - IF output noise at 10 MHz (nV/sqrt(Hz))
-     - 122.0
-     - 120.5
-     - 111.2
+     - 107.5
+     - 109.5
+     - 97.6
    * - Conversion gain used (dB)
-     - 16.64
-     - 18.10
-     - 14.53
+     - 12.70
+     - 14.28
+     - 10.45
    * - Noise referred to the port (nV/sqrt(Hz))
-     - 19.3
-     - 16.0
-     - 22.6
+     - 26.1
+     - 22.0
+     - 30.8
    * - Noise referred to the port (dBm/Hz)
-     - -141.3
-     - -142.9
-     - -139.9
+     - -138.7
+     - -140.1
+     - -137.2
    * - Share from the bridge and buffer near 2 GHz
-     - 14 %
-     - 12 %
-     - 15 %
+     - 9 %
+     - 7 %
+     - 9 %
    * - Noise figure estimate (dB)
-     - 32.7
-     - 31.1
-     - 34.1
+     - 35.3
+     - 33.8
+     - 36.7
 
 In a 1 MHz noise bandwidth, about a 1 us reading, the estimate gives
--81.3, -82.9 and -79.9 dBm at the port at tt, ss_cold and ff_hot, so the
-worst is 54.9 dB below the -25 dBm incident wave of a measurement.
+-78.7, -80.1 and -77.2 dBm at the port at tt, ss_cold and ff_hot, so the
+worst is 52.2 dB below the -25 dBm incident wave of a measurement. The
+noise figure estimate is about 2.6 dB above that of the tree before the
+buffer's loads were halved for compression with an open port (failure note
+79) and every pin was put behind the package model.
 
 8. Layout
 ---------
@@ -900,13 +937,13 @@ simulated. a is the incident wave.
      - 1.80 a
 
 Reaching 25 dB at every locked corner would cost about 4.5 dB of conversion
-gain (ff_hot to about 10 dB) and of noise, and open-port compression, the
-thinnest margin, would lose about 0.5 dB. Without trimming, which the
+gain (ff_hot from 10.5 to about 6 dB, below the row's 8 dB) and of noise, and
+open-port compression, the thinnest margin, would lose about 0.5 dB. Without trimming, which the
 specification excludes, the stretch is out of reach at the resistor corners.
 
 Misses that no row judges stand in signoff/pending, which CI prints:
 
-- The model's compression curve is optimistic. Its P1dB lies 0.5 to 2.5 dB
+- The model's compression curve is optimistic. Its P1dB lies 0.3 to 2.1 dB
   above the transistors' at every corner (section 4), because it takes the
   buffer's compression from a DC transfer curve, while the buffer compresses
   harder at 2 GHz. Adding the mixer's compression and the buffer's dynamic
@@ -922,6 +959,9 @@ Misses that no row judges stand in signoff/pending, which CI prints:
   against the plan's 13 to 29 uA (sigma about 1.5 uA, 94 % of it common to
   both outputs, so it comes from the core's single pfet diode, its mirror and
   the pair). No receiver row fails on the seeds that CI runs.
+- The LO driver's 53.8 pF of decoupling is not damped, so lo_vdd and lo_vss
+  resonate behind their pins near 0.48 GHz by hand. No bench with the
+  package runs the LO between 0.4 and 1 GHz.
 - The merged netlists of the switch, mixer, buffer and IF amplifier write
   each MOS's fingers as one device with nf. ngspice picks the kit's model bin
   from the total width, which stopped the LO driver's merged netlist at tt
@@ -935,11 +975,16 @@ The figures are limited by what was simulated, as follows.
   only. It is estimated for the bridge arms (section 8).
 - The top level is not drawn, so coupling between blocks through their
   wiring is in no figure. The LO driver has its own lo_vdd and lo_vss, and
-  the leakage bench returns every supply and ground pin through its own
-  package model, so the shared-return path is in the leakage rows. On five
+  every receiver bench returns every supply and ground pin through its own
+  package model, so the shared-return path is in every row. On five
   fixed mismatch seeds at tt, before the split, the leakage bench gave
   -107.05 dBm at worst with an ideal ground (schematic, ``make
   leakage-seeds``, doc/crossed_corners.rst).
 - Substrate coupling is not extracted. The LO driver's decoupling and taps
   sit inside its own p-tap ring on its ground.
 - Noise is an estimate from .noise (section 7).
+- The decoupling block's damping is 4.04 ohm at tt in its sign-off netlist,
+  which has no wire resistance. A resistance extraction in Magic outside
+  sign-off read 5.07 ohm, which ties each plane to one node and so reads
+  high. With an ideal 100 pF in its place, the core supply's peak read 6.1,
+  5.6 and 5.5 ohm at 3, 4 and 5 ohm of damping (schematic, ss_cold).

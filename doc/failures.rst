@@ -811,5 +811,24 @@ current made it worse again (1.47 dB), so the pair's drain room, not the
 tail's slewing, sets the limit. Halving the buffer's load to 101 ohm a side
 takes the mixer's share to about 0.3 dB, and moving the divider's tap up by
 0.1 V at ss_cold gives the pair more drain room. The open port at ss_cold
-then compresses 1 dB at about -4.8 dBm on the schematic, for 3.9 dB less
-conversion gain.
+then compresses 1 dB at -4.86 dBm on the schematic and -4.25 dBm extracted,
+for 3.9 dB less conversion gain.
+
+With four levels of about -20, -5, -2 and +2 dBm, the schematic at ss_cold
+read -6.11 dBm: the open compressed 1.16 dB at -4.1 dBm, and the point was
+interpolated from -20 dBm. The levels are now about -20, -9, -5 and -2 dBm,
+which bracket the open port's 1 dB point at the slow corner.
+
+80. Trapezoidal ringing on the packaged ground
+----------------------------------------------
+
+Once vss sat behind 1 nH and 0.5 ohm, the sequence bench's settling row read
+1.19 % against 1 %. Its IF phasor did not drift after the load request but
+scattered by about 1 % from one window to the next, with lines spaced at
+the control logic's clock over 64 in the IF band. With resistor drivers the
+error read 1.46 %, with ideal grounds 0.55 %, and with only lo_vss behind the
+package 0.60 %, so the vss pin's fast mode, far above what the 0.25 ns step
+resolves, rang under trapezoidal integration. The bench now integrates with
+Gear, which damps it: 0.15 % at worst, for about 1.7 times the CPU. The same
+run showed the kit buffer cells stopping the schematic's operating point at
+ss_cold, which a nodeset on their inner nodes mends.

@@ -45,39 +45,43 @@ known on an untrimmed chip.
 
 The table gives each row of the specification with its limit, the worst
 figure over the corners tt, ss_cold and ff_hot, and where it comes from.
-Every figure is from one .ci/run of commit 87d17bd in a clean clone. Every
-block is drawn, and every row simulates the extracted blocks.
+Every figure is from one .ci/run of commit 68650ef in a clean clone. Every
+block is drawn, every row simulates the extracted blocks, and compression is
+also judged on the schematic, as the specification names it. Every receiver
+bench puts each supply and ground pin behind 1 nH and 0.5 ohm.
 doc/datasheet.rst gives the typical figures as well.
 
 | Row | Limit | Worst (corner) | Source |
 |---|---|---|---|
-| Directivity, 0.1 to 2 GHz | at least 20 dB | 24.40 dB (ff_hot) | extracted |
-| Directivity, 20 mismatch seeds at tt | at least 20 dB | 39.65 dB (seed 4) | extracted |
-| Directivity, stretch | at least 25 dB | 24.40 dB (ff_hot), missed | extracted |
-| Corrected reflection error, tt | at most 0.02 | 0.00016 (tt) | extracted |
-| Corrected reflection error | at most 0.02 | 0.00139 (ff_hot) | extracted |
-| Conversion gain at 2 GHz, top code | at least 8 dB | 14.59 dB (ff_hot) | extracted |
-| Input 1 dB compression, lowest code | at least -6 dBm | -5.51 dBm (ss_cold, open) | extracted |
-| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -33.15 dB (ss_cold, seed 1) | extracted |
-| LO leakage at the test port, package models on every supply pin | at most -45 dBm | -63.74 dBm (ff_hot) | extracted, no wiring between blocks |
-| LO leakage, stretch | at most -55 dBm | -63.74 dBm (ff_hot) | extracted, no wiring between blocks |
+| Directivity, 0.1 to 2 GHz | at least 20 dB | 24.34 dB (ff_hot) | extracted |
+| Directivity, 20 mismatch seeds at tt | at least 20 dB | 38.12 dB (seed 1) | extracted |
+| Directivity, stretch | at least 25 dB | 24.34 dB (ff_hot), missed | extracted |
+| Corrected reflection error, tt | at most 0.02 | 0.00139 (tt) | extracted |
+| Corrected reflection error | at most 0.02 | 0.00156 (ss_cold) | extracted |
+| Conversion gain at 2 GHz, top code | at least 8 dB | 10.50 dB (ff_hot) | extracted |
+| Input 1 dB compression, lowest code, 2.01 GHz | at least -6 dBm | -4.25 dBm (ss_cold, open) | extracted |
+| Input 1 dB compression, lowest code, 2.01 GHz | at least -6 dBm | -4.86 dBm (ss_cold, open) | schematic |
+| Supply to IF gain, 1 to 20 MHz, 5 seeds a corner | at most -20 dB | -29.97 dB (ss_cold, seed 3) | extracted |
+| LO leakage at the test port | at most -45 dBm | -66.42 dBm (ff_hot) | extracted, no wiring between blocks |
+| LO leakage, stretch | at most -55 dBm | -66.42 dBm (ff_hot) | extracted, no wiring between blocks |
 | Termination return loss, on, to 2 GHz | at least 15 dB | 29.68 dB (ff_hot) | extracted switch |
-| Supply power, 2 GHz LO, tt | at most 25 mW | 17.65 mW (tt) | extracted |
-| Model conversion gain against the transistors | at most 1 dB | 0.017 dB (ff_hot) | model and extracted |
-| IF amplifier phase margin, differential, every code | at least 45 deg | 51.00 deg (ff_hot) | extracted |
-| IF amplifier phase margin, common mode, every code | at least 45 deg | 50.86 deg (ss_cold) | extracted |
-| Start-up settling | at most 10 us | 2.15 us (ss_cold) | extracted |
+| Supply power, 2 GHz LO, tt | at most 25 mW | 17.56 mW (tt) | extracted |
+| Model conversion gain against the transistors | at most 1 dB | 0.028 dB (ss_cold) | model and extracted |
+| IF amplifier phase margin, differential, every code | at least 45 deg | 51.15 deg (ff_hot) | extracted |
+| IF amplifier phase margin, common mode, every code | at least 45 deg | 51.09 deg (ss_cold) | extracted |
+| Start-up settling | at most 10 us | 2.14 us (ss_cold) | extracted |
 | Control logic bench failures, unknown outputs after reset | 0 | 0, 0 | RTL |
 | Flow violations, slack at slow and fast corners | 0, at least 0 ns | 0, 0.641 ns, 0.160 ns | routed logic |
 
-Directivity at ss_cold and ff_hot reads 24.68 and 24.40 dB with the bridge
+Directivity at ss_cold and ff_hot reads 24.67 and 24.34 dB with the bridge
 centred. With the coupler's estimated wiring added, which capacitance-only
-extraction leaves out, it read 24.24 and 25.01 dB on an earlier tree. The
-LO driver has its own supply and ground, and the leakage bench puts every
-supply and ground pin behind 1 nH and 0.5 ohm. The wiring between blocks is
-not drawn, so its coupling is in no leakage figure (signoff/pending). The
-stretch directivity is out of reach without trimming (datasheet,
-section 9).
+extraction leaves out, it read 24.24 and 25.01 dB on an earlier tree. An open
+port at ss_cold sets compression. Where the core supply's impedance peaks,
+at 0.41 GHz, compression reads -3.99 dBm on the schematic and -3.89 dBm
+extracted at worst (``make compression-peak``, outside CI). The wiring
+between blocks is not drawn, so its coupling is in no leakage figure
+(signoff/pending). The stretch directivity is out of reach without trimming
+(datasheet, section 9).
 
 ## 2. Pins
 
@@ -128,6 +132,7 @@ listed below.
 | `make cputime` | CPU time of each bench at tt |
 | `make rtl`, `make logic`, `make flow` | Icarus image of savor_ctrl for the co-simulation, the logic bench and reset test, the OpenROAD flow |
 | `make noise` | noise estimate from .noise at the three corners (outside CI) |
+| `make compression-peak` | compression at 0.41 GHz, where the core supply's impedance peaks, on the schematic and on the extracted blocks (outside CI) |
 | `make model-sweep` | the model's conversion gain, raw directivity and compression curve at each corner, beside transistor points, and their two plots (outside CI) |
 | `make plots` | the directivity plot from a sign-off run, and the electrode corrected across the band in each corner of a model sweep, with its plot |
 
