@@ -15,7 +15,6 @@ from savor.compression import compression_point, incident_dbm  # noqa: E402
 
 RF_HZ = 2.01e9
 LO_HZ = 2.0e9
-IF_HZ = RF_HZ - LO_HZ
 # one IF period, after the LO driver's input bias has settled (50 to 60 ns)
 WINDOW = (60e-9, 160e-9)
 
