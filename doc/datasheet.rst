@@ -302,6 +302,10 @@ commit 90ea413, with levels of about -20, -5, -2 and +2 dBm): the worst is
 -3.99 dBm on the schematic and -3.89 dBm extracted, both at ss_cold with an
 open.
 
+The supply-to-IF row is read with the stimulus off. Supply ripple also moves
+the IF phase through the LO path's delay, so it reaches the reading in
+proportion to the signal, and the supply-to-IF row does not bound that error.
+
 The project adds the rows below, in signoff/savor.toml (model),
 signoff/savor_schematic.toml (schematic) and signoff/savor_cases.toml (the
 others), from the same run. ss_hot_low is ss devices, low resistors and
@@ -662,6 +666,10 @@ three standards are read with the electrode in place:
 - a short at the port (wafer or package probe),
 - the electrode in air,
 - the electrode in air with term_en high.
+
+The standards hold only at the supply and temperature at which they were
+read, because both move the IF phase through the LO path's delay. Read them
+again after any change of either.
 
 The load standard is built from two DC readings of the resistance at rfin,
 with term_en low and high, through the bridge's own arm ratio, and from the

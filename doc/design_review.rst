@@ -518,6 +518,13 @@ list, and run from a clean clone. Two findings were added to the plan.
      - Damped decoupling and 101 ohm buffer loads.
      - Compression rows at 2.01 and 0.41 GHz, schematic and extracted, and
        the core supply's peak row.
+   * - 35
+     - Standards read at one supply or temperature fail at another; ripple
+       reaches the reading through the IF phase, unbounded by the
+       supply-to-IF row.
+     - misleads a user
+     - Datasheet sections 6 and 3 say so.
+     - Documents only, no run.
 
 7. Simulation cost
 ------------------
