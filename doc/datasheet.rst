@@ -151,8 +151,9 @@ layouts: Magic's capacitance-only netlists, with the fingers of each MOS
 merged back into one instance, or into copies of one finger for the LO
 driver, the bias block and the decoupling block (``make extract``). The
 coupler is simulated as Magic writes it, and the kit's buffer cells that
-drive the control pins from the kit's SPICE netlist. Model figures come from the numpy model of section 4, whose
-block terms are simulated on the same netlists. Every figure of this section
+drive the control pins from the kit's SPICE netlist. Model figures come from
+the numpy model of section 4, whose block terms are simulated on the same
+netlists. Every figure of this section
 comes from one run of .ci/run of commit 68650ef in a clean clone on 8 cores
 (2969 s of wall time, 223 CPU minutes), and the mismatch rows run on fixed
 seeds. The start-up, leakage and supply benches withhold their figure when
@@ -296,8 +297,9 @@ signoff/savor_schematic.toml runs with the same bench. An open port at
 ss_cold sets it, where the common-mode swing pushes the buffer's pair towards
 triode. The 1 dB point is interpolated between four levels (about -20, -9,
 -5 and -2 dBm), and a port that has not compressed by the top level reads
-as that level (the short at every corner, and the open at ff_hot). Compression where the core supply's impedance
-peaks, at 0.41 GHz, runs outside CI (``make compression-peak``, tree of
+as that level (the short at every corner, and the open at ff_hot).
+Compression where the core supply's impedance peaks, at 0.41 GHz, runs
+outside CI (``make compression-peak``, tree of
 commit 90ea413, with levels of about -20, -5, -2 and +2 dBm): the worst is
 -3.99 dBm on the schematic and -3.89 dBm extracted, both at ss_cold with an
 open.
@@ -867,11 +869,13 @@ coupler has no DC path. Its RF current at +6 dBm incident is at most
 17.8 mA rms in the port spine, against 34.7 mA, worked by hand from the
 incident wave and the arm resistances of the schematic. The LO termination
 is an RF path too, held at +3 dBm, the top of the LO range. The capacitor
-arrays carry no DC current. The table is written by ``make currents`` (the
-operating points at ff_hot of the buffer, bias block, LO driver at 2 GHz and
-IF amplifier, each from its own configuration, and the termination bench,
-all extracted, on the tree of commit c6be1c8). Of 274 paths above 0.1 mA the
-worst uses 67 % of its limit.
+arrays and the decoupling block carry no DC current, and the decoupling
+block's ripple current was not counted against the limits. The table is
+written by ``make currents`` (the operating points at ff_hot of the buffer,
+bias block, LO driver at 2 GHz and IF amplifier, each from its own
+configuration, and the termination bench, all extracted, on the tree of
+commit a027711). Of 274 paths above 0.1 mA the worst uses 67 % of its
+limit.
 
 .. include:: current_table.rst
 
@@ -897,9 +901,9 @@ worst uses 67 % of its limit.
 -----------------------
 
 Every binding row of the specification is met at every corner. The stretch
-directivity of 25 dB is missed (24.68 dB at ss_cold and 24.40 dB at ff_hot),
-and as a stretch row it gates
-nothing. It stays missed for the reason below.
+directivity of 25 dB is missed (24.67 dB at ss_cold and 24.34 dB at ff_hot,
+extracted, the run of section 3), and as a stretch row it gates nothing. It
+stays missed for the reason below.
 
 The matched-load reading of the bridge depends on the absolute value of
 res_high_po against the fixed 50 ohm load, and at ss_cold on nothing else.
@@ -945,9 +949,10 @@ simulated. a is the incident wave.
      - 1.80 a
 
 Reaching 25 dB at every locked corner would cost about 4.5 dB of conversion
-gain (ff_hot from 10.5 to about 6 dB, below the row's 8 dB) and of noise, and
-open-port compression, the thinnest margin, would lose about 0.5 dB. Without trimming, which the
-specification excludes, the stretch is out of reach at the resistor corners.
+gain (ff_hot from 10.5 to about 6 dB, below the row's 8 dB) and of noise,
+and open-port compression, the thinnest margin, would lose about 0.5 dB.
+Without trimming, which the specification excludes, the stretch is out of
+reach at the resistor corners.
 
 Misses that no row judges stand in signoff/pending, which CI prints:
 
@@ -992,7 +997,10 @@ The figures are limited by what was simulated, as follows.
   sit inside its own p-tap ring on its ground.
 - Noise is an estimate from .noise (section 7).
 - The decoupling block's damping is 4.04 ohm at tt in its sign-off netlist,
-  which has no wire resistance. A resistance extraction in Magic outside
-  sign-off read 5.07 ohm, which ties each plane to one node and so reads
-  high. With an ideal 100 pF in its place, the core supply's peak read 6.1,
-  5.6 and 5.5 ohm at 3, 4 and 5 ohm of damping (schematic, ss_cold).
+  which has no wire resistance. A resistance extraction of its drawing
+  (Magic's extresist at a tolerance of 10, the drawing of commit 3be027e,
+  the decoupling bench's stimulus at tt, outside sign-off) read 5.21 ohm and
+  100.6 pF. With an ideal 100 pF behind 3, 4 and 5 ohm in the block's place,
+  the core supply's peak read 6.09, 5.59 and 5.53 ohm (schematic, ss_cold,
+  the core_supply bench of signoff/savor_schematic.toml on a copy of the
+  tree of commit a027711, outside sign-off).

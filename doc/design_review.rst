@@ -516,8 +516,9 @@ list, and run from a clean clone. Two findings were added to the plan.
        P1dB -10.75 dBm at ss_cold.
      - misses a row
      - Damped decoupling and 101 ohm buffer loads.
-     - Compression rows at 2.01 and 0.41 GHz, schematic and extracted, and
-       the core supply's peak row.
+     - Compression rows at 2.01 GHz and the core supply's peak rows,
+       schematic and extracted; make compression-peak at 0.41 GHz, outside
+       CI.
    * - 35
      - Standards read at one supply or temperature fail at another; ripple
        reaches the reading through the IF phase, unbounded by the
